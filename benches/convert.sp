@@ -1,0 +1,76 @@
+convert: three conversions of 341, 3 and 509 nA on the whole converter
+.include benches/converter_harness.inc
+.include cells/nanoamp_core.spice
+.include cells/nanoamp_analog.spice
+
+* pin voltages at tt, 1.8 V, 256 nA in
+.param iin_pin_tt=0.95 iref_pin_tt=0.62
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)
+Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
+Vpd pd 0 0
+
+* input steps land mid-frame, after both sampling phases
+IIN iin 0 pwl(0 341n 116.25u 341n 116.35u 3n 206.25u 3n 206.35u 509n)
+
+.tran 20n 345u
+.save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cmp) v(sample_a) v(vdd)
+
+.control
+run
+let vh = v(vdd)[0]/2
+let vlow = 0.6*vh
+let vhigh = 1.4*vh
+
+* codes at the three valid pulses
+let ideal = vector(3)
+let ideal[0] = 170
+let ideal[1] = 1
+let ideal[2] = 254
+let worst = 0
+let n = 0
+while n < 3
+  let edge = n + 1
+  meas tran tvalid when v(valid)=$&vh rise=$&edge
+  let tread = tvalid + 1u
+  let code = 0
+  let bit = 0
+  while bit < 8
+    meas tran level find v(code$&bit) at=$&tread
+    if level > vh
+      let code = code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  let error = abs(code - ideal[n])
+  if error > worst
+    let worst = error
+  end
+  echo "code_$&n = $&code"
+  let n = n + 1
+end
+echo "code_error_lsb = $&worst"
+
+* cmp inside the bridge's unknown band at a decision edge
+meas tran tfirst when v(sample_a)=$&vh rise=1
+let frame_start = 1.25u + 2.5u*floor((tfirst - 1.25u)/2.5u + 0.5)
+let unknown = 0
+let f = 0
+while f < 3
+  let k = 0
+  while k < 8
+    let tedge = frame_start + 90u*f + (7 + 4*k)*2.5u - 2n
+    meas tran vcmp find v(cmp) at=$&tedge
+    if vcmp > vlow
+      if vcmp < vhigh
+        let unknown = unknown + 1
+      end
+    end
+    let k = k + 1
+  end
+  let f = f + 1
+end
+echo "cmp_unknown_edges = $&unknown"
+.endc
+.end

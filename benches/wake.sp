@@ -1,0 +1,26 @@
+wake: first good code after release from power-down
+.include benches/converter_harness.inc
+.include cells/nanoamp_core.spice
+.include cells/nanoamp_analog.spice
+
+.param iin_pin_tt=0.95 iref_pin_tt=0.62
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)
+Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
+
+* powered down until 40 us, released with a 10 ns edge
+Vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
+IIN iin 0 341n
+
+.tran 20n 420u
+.save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
+
+.control
+run
+let vh = v(vdd)[length(v(vdd))-1]/2
+let t_start = 40u
+let ideal_code = 170
+source benches/first_code.ctl
+.endc
+.end

@@ -1,0 +1,9 @@
+* route_switch: CMOS transmission gate between two current terminals
+.subckt route_switch a b on onb vdd vss
+
+* standard-vt pair, low off-current at ff_hot
+XMN a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PMOS twice as wide, covers the top of the terminal window
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.ends route_switch

@@ -1,0 +1,27 @@
+* si_cell: cascoded class-A switched-current memory cell
+.subckt si_cell t s sb vbp vbpc vbnc vdd vss
+
+* J source and cascode
+XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* memory and cascode
+* Wide lvt memory keeps its saturation voltage near 0.45 V at 2.56 uA, so memory and cascode both stay saturated with the terminal at 0.7 V
+XM x g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* wide cascode runs near weak inversion and needs little headroom
+XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* hold capacitor
+XCH g vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* sampling switch
+* lvt NMOS because the hold node sits up to 1.15 V, where a standard device is nearly off at 1.6 V and -40 C
+XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* dummy switch
+* NMOS half trimmed from 0.42 to 0.44 to null the injection at tt
+XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.128 as=0.128 pd=1.46 ps=1.46
+XDP g s g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends si_cell

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the requirements and the
+plan. Each finding below is a case that fails on the plan as first written, worked by hand. The
+plan was changed for every finding and no limit was eased. The last column names the bench, row or
+test that covers the case, and says so where the cover is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In P4 at tt with 341 nA, C samples bus_sum while the park load or the comparator's reset
+       loop also hangs on it, so C takes about half of 2R - Iref and the codes are off by 1 to 126 LSB.
+     - high
+     - The comparator reaches bus_sum only in P2 and P3 and resets on its own side. bus_sum is
+       parked only in P1 and P2, so C's own diode sets it in P4.
+     - convert (codes_typical, codes_corners); the routing checks of the sequencer testbench;
+       doubling with the comparator attached
+   * - 2
+     - 509 nA at tt: a reference 1 nA high and the pin's 94 mV swing through 100 MOhm give 508.5 nA
+       and code 253.
+     - high
+     - Error budget at tt split between the pin (0.5 nA), the reference (0.2 nA), cell offsets
+       (0.3 nA) and gain (0.1%). Both sides of the reference mirror are cascoded and the pin
+       sources are returned to the pins' tt voltages.
+     - convert (codes_typical); model_agreement once the model exists
+   * - 3
+     - In power-down the dummy's and the reference's cascodes lose their bias, so the pins charge
+       into vdd through junctions and the supply current reads negative.
+     - high
+     - The NMOS cascode lines go to vdd in power-down, both reference switches open, and
+       power_down_na is printed only while both pins stay within 0.2 V of their active voltages.
+     - power (power_down_current)
+   * - 4
+     - In every reset phase both comparator inverters rest at their trip point, so cmp sits at
+       mid-rail for 28 of 36 clocks and the bridge keeps a stale value without a warning.
+     - high
+     - The comparator ends in a NOR with its reset, so cmp rests low. The power bench loads cmp
+       with a transistor gate, and the convert bench counts decision edges with cmp inside the
+       bridge's unknown band.
+     - power (active_power); convert (cmp_unknown_edges)
+   * - 5
+     - The model had no source for the comparator threshold, the reference current or the cell
+       noise.
+     - medium
+     - The model and convert benches run the block decks at their own corner and draw.
+     - model (not built yet, listed in signoff/pending)
+   * - 6
+     - At 85 C the PMOS source's noise was undercounted, and noise with quantisation gave 43.3 dB.
+     - high
+     - A and B sample the input directly in bit 0, J comes from iref at 1.54 uA, and the model
+       takes each cell's noise from a .noise estimate.
+     - model (sndr; not built yet)
+   * - 7
+     - At ss_cold a standard CMOS sampling switch sits below threshold over the whole hold-node
+       range, so its resistance reaches MOhm and the loop loses margin.
+     - high
+     - The sampling switch NMOS is an lvt device, and the loop bench prints its on-resistance over
+       the hold-node range.
+     - loop (cell_loop, ron_kohm); hold at ss_cold
+   * - 8
+     - At ff_hot bus_sum rails in P3, so the held cells' off switches see about 1 V and leak.
+     - high
+     - bus_clamp holds bus_sum inside the terminal window in P3, and the hold bench holds the
+       terminal at both window edges.
+     - hold (held_error at ff_hot and fs_hot); convert at ff_hot
+   * - 9
+     - At ss_cold a constant-gm J falls to about 1 uA, so a 1024 nA sourcing hold cuts the cell off.
+     - high
+     - J is mirrored from iref (3 x 512 nA), and the hold bench covers 2 to 1024 nA both ways.
+     - hold (held_error at ss_cold); bias_start
+   * - 10
+     - The run-time estimate left out the per-draw block runs, the power bench and a second sndr
+       run for its fault.
+     - medium
+     - The budget counts one deck per draw and the sndr row twice.
+     - sign-off wall time printed by the test command
+   * - 11
+     - A 1.3075 kHz tone is not coherent over 2048 samples at 11111.1 S/s.
+     - low
+     - The tone is 241 cycles in 2048 samples, 1307.509 Hz.
+     - tests of the SNDR script (not built yet)
+   * - 12
+     - A 20-clock wake wait equals the bias start-up limit, so J may still drift into the first code.
+     - low
+     - The wait is 24 clocks, and the first code lands 62 clocks after release.
+     - wake, ramp; the wake timing check of the sequencer testbench
+   * - 13
+     - A shorter fallback sampling window would double the noise power.
+     - medium
+     - No fallback. The ordering delay of the switch drivers is required at every corner.
+     - convert and hold at every corner
