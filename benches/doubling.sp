@@ -82,7 +82,7 @@ XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
 XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd 0 switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd 0 switch_driver
 
-.param iref_pin_tt=0.62 sum_pin_tt=1.0
+.param iref_pin_tt=0.603 sum_pin_tt=0.78
 * input currents into C, 100 MOhm and 1 pF returned near the terminal voltage; output into a park load
 I2 0 src2 2n
 R2 src2 ret2 100meg
@@ -90,7 +90,7 @@ VRET2 ret2 0 {sum_pin_tt}
 C2 src2 0 1p
 VIN2 src2 into2 0
 XSD2 src2 spare2 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE2 spare2 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE2 spare2 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT2 meter2 load2 0
 XRECV2 load2 vbp vbpc vbnc vdd 0 park_load
 XSLICE2 into2 meter2 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
@@ -100,7 +100,7 @@ VRET8 ret8 0 {sum_pin_tt}
 C8 src8 0 1p
 VIN8 src8 into8 0
 XSD8 src8 spare8 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE8 spare8 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE8 spare8 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT8 meter8 load8 0
 XRECV8 load8 vbp vbpc vbnc vdd 0 park_load
 XSLICE8 into8 meter8 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
@@ -110,7 +110,7 @@ VRET32 ret32 0 {sum_pin_tt}
 C32 src32 0 1p
 VIN32 src32 into32 0
 XSD32 src32 spare32 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE32 spare32 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE32 spare32 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT32 meter32 load32 0
 XRECV32 load32 vbp vbpc vbnc vdd 0 park_load
 XSLICE32 into32 meter32 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
@@ -120,7 +120,7 @@ VRET128 ret128 0 {sum_pin_tt}
 C128 src128 0 1p
 VIN128 src128 into128 0
 XSD128 src128 spare128 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE128 spare128 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE128 spare128 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT128 meter128 load128 0
 XRECV128 load128 vbp vbpc vbnc vdd 0 park_load
 XSLICE128 into128 meter128 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
@@ -130,7 +130,7 @@ VRET256 ret256 0 {sum_pin_tt}
 C256 src256 0 1p
 VIN256 src256 into256 0
 XSD256 src256 spare256 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE256 spare256 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE256 spare256 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT256 meter256 load256 0
 XRECV256 load256 vbp vbpc vbnc vdd 0 park_load
 XSLICE256 into256 meter256 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
@@ -140,7 +140,7 @@ VRET512 ret512 0 {sum_pin_tt}
 C512 src512 0 1p
 VIN512 src512 into512 0
 XSD512 src512 spare512 src_dummy_on src_dummy_off vdd 0 route_switch
-XSPARE512 spare512 vbp vbpc vbnc vdd 0 dummy_load
+XSPARE512 spare512 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT512 meter512 load512 0
 XRECV512 load512 vbp vbpc vbnc vdd 0 park_load
 XSLICE512 into512 meter512 vbp vbpc vbnc vbn_cmp vbp_cmp vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice

@@ -1,5 +1,5 @@
 * dummy_load: diode-connected replica of a sampling cell
-.subckt dummy_load t vbp vbpc vbnc vdd vss
+.subckt dummy_load t vbp vbpc vbnc pdb vdd vss
 
 * J source and cascode
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -9,5 +9,12 @@ XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * A plain wire replaces the sampling switch. The switch carries no DC current, so the wire gives the same voltage and adds no leakage or control pins.
 XM x t vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* input path in power-down
+* The potentiostat keeps drawing current out of iin while the J source is off. Two PMOS diodes
+* from vdd supply it and hold the pin near its active voltage, and they draw nothing else.
+XPDS pd1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 pd2 pd2 pd1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD2 t t pd2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends dummy_load

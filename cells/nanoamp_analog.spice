@@ -52,7 +52,7 @@ XS_sum_park bus_sum park sum_park_on sum_park_off vdd vss route_switch
 XS_cmp_in bus_sum cmp_node cmp_in_on cmp_in_off vdd vss route_switch
 
 * loads
-XDUMMY dummy_term vbp vbpc vbnc vdd vss dummy_load
+XDUMMY dummy_term vbp vbpc vbnc pdb vdd vss dummy_load
 XPARK park vbp vbpc vbnc vdd vss park_load
 XCLAMP bus_sum clamp_on_on clamp_on_off vbp vbpc vbnc vdd vss bus_clamp
 
