@@ -6,26 +6,21 @@ Vs s 0 {vdd}
 Vsb sb 0 0
 Vret ret 0 0.75
 
-* bench-side biases, replaced by bias_gen in the macro
-Ibp vbp 0 1.536u
-Cbp vbp 0 20p
-XJb nb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJcb vbp vbpc nb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibpc vbpc 0 1.536u
-Cbpc vbpc 0 20p
-XBpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=4 ad=0.133 as=0.133 pd=1.5 ps=1.5
-Ibnc vdd vbnc 1.536u
-Cbnc vbnc 0 20p
-XBnc vbnc vbnc nb2 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XBnd nb2 nb2 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.4 l=6 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* master current into the reference sink, which makes vnref for the bias generator
+Vrefret rret 0 0.603
+Iref rret iref 512n
+Rref iref rret 100meg
+Cref iref rret 1p
+Xsink iref vnref vncas refout 0 vdd vdd 0 vdd 0 ref_sink
+Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp 0 vdd vdd 0 bias_gen
 
 * si_cell with the memory gate on its own pin for the loop break
 * Devices must stay identical to cells/si_cell.spice, and the deck checks this against a real cell below.
 .subckt si_cell_open t s sb hold gate vbp vbpc vbnc vdd vss
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM x gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XSN t s hold vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSP t sb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,5 +1,5 @@
 * bias_gen: J mirror, constant-gm reference with start-up, power-down
-.subckt bias_gen vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp pd pdb vdd vss
+.subckt bias_gen vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp pd pdb vdd vss
 
 * J mirror
 * twelve 128 nA units of the iref input give J = 1.536 uA. Each w=4 l=25 unit is two l=12.5
@@ -32,7 +32,7 @@ XMJ12B jmid12 vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 p
 XMJEN jdiode pdb jsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * exact copy of the cells' J source and cascode, diode-connected through the cascode
 XMJS jcas jdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMJC jdiode vbpc jcas vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJC jdiode vbpc jcas vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * J cascode gate
 * weak diode on one 128 nA unit puts vbpc near 0.28 V at tt. At 1.6 V and -40 C it bottoms
@@ -111,6 +111,19 @@ XMBPA vbp_cmp vbp_cmp bp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XMBPB bp1 vbp_cmp bp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBPC bp2 vbp_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* vbp_clamp
+* three mirror units into a quarter-width J diode, so the clamp's w=2 l=4 replicas carry J on a
+* line of their own
+XCL1U cl1 vnref cl1m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL1L cl1m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL2U cl1 vnref cl2m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL2L cl2m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL3U cl1 vnref cl3m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL3L cl3m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLE vbp_clamp pdb cl1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLD vbp_clamp vbp_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCLUP vbp_clamp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * vncas
 * replica of the ref_sink cascode at 128 nA a unit, its source lifted by the 11-unit
 * resistor to about 0.19 V at tt (0.13 V cold, 0.24 V hot). The ratio to the core
@@ -137,7 +150,7 @@ XMNCEN ncen pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * replica of the cell's cascode over a diode on one J copy, so the memory keeps about 0.5 V
 * of Vds at every corner
 XMBC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBCD1 vbnc vbnc bc1 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMBCD1 vbnc vbnc bc1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMBCD2 bc1 bc1 bcen vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=6 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XMBCEN bcen pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -3,12 +3,12 @@
 
 * J source and cascode
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * memory and cascode, gate tied to the terminal
 * A plain wire replaces the sampling switch. The switch carries no DC current, so the wire gives the same voltage and adds no leakage or control pins.
 XM x t vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * input path in power-down
 * The potentiostat keeps drawing current out of iin while the J source is off. Two PMOS diodes

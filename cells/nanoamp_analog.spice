@@ -54,11 +54,11 @@ XS_cmp_in bus_sum cmp_node cmp_in_on cmp_in_off vdd vss route_switch
 * loads
 XDUMMY dummy_term vbp vbpc vbnc pdb vdd vss dummy_load
 XPARK park vbp vbpc vbnc vdd vss park_load
-XCLAMP bus_sum clamp_on_on clamp_on_off vbp vbpc vbnc vdd vss bus_clamp
+XCLAMP bus_sum clamp_on_on clamp_on_off vbp_clamp vdd vss bus_clamp
 
 * reference and bias
 XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
-XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp pd pdb vdd vss bias_gen
+XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp pd pdb vdd vss bias_gen
 
 * wire load estimates, not devices
 CW_bus_sum bus_sum vss 100f

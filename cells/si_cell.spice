@@ -3,13 +3,16 @@
 
 * J source and cascode
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The cascode is wide so that its Vgs stays low, which keeps the J source saturated at 1.6 V and
+* -40 C, where vbpc bottoms out near vss.
+XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * memory and cascode
 * Wide lvt memory keeps its saturation voltage near 0.45 V at 2.56 uA, so memory and cascode both stay saturated with the terminal at 0.7 V
 XM x g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* wide cascode runs near weak inversion and needs little headroom
-XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* Wide cascode runs near weak inversion and needs little headroom. Its length doubles its gain, which
+* the memory needs near triode at 2.56 uA and 85 C.
+XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * hold capacitor
 XCH g vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
