@@ -29,15 +29,24 @@ let ideal[0] = 170
 let ideal[1] = 1
 let ideal[2] = 254
 let worst = 0
+let missing = 0
 let n = 0
 while n < 3
   let edge = n + 1
+  let tvalid = 0
   meas tran tvalid when v(valid)=$&vh rise=$&edge
+  if tvalid = 0
+    let missing = 1
+  end
   let tread = tvalid + 1u
   let code = 0
   let bit = 0
   while bit < 8
+    let level = -1
     meas tran level find v(code$&bit) at=$&tread
+    if level < 0
+      let missing = 1
+    end
     if level > vh
       let code = code + 2^bit
     end
@@ -50,18 +59,27 @@ while n < 3
   echo "code_$&n = $&code"
   let n = n + 1
 end
-echo "code_error_lsb = $&worst"
+* a missing valid pulse or bit leaves the figure unprinted
+if missing = 0
+  echo "code_error_lsb = $&worst"
+end
 
 * cmp inside the bridge's unknown band at a decision edge
+let tfirst = 0
 meas tran tfirst when v(sample_a)=$&vh rise=1
 let frame_start = 1.25u + 2.5u*floor((tfirst - 1.25u)/2.5u + 0.5)
 let unknown = 0
+let unread = 0
 let f = 0
 while f < 3
   let k = 0
   while k < 8
     let tedge = frame_start + 90u*f + (7 + 4*k)*2.5u - 2n
+    let vcmp = -1
     meas tran vcmp find v(cmp) at=$&tedge
+    if vcmp < 0
+      let unread = 1
+    end
     if vcmp > vlow
       if vcmp < vhigh
         let unknown = unknown + 1
@@ -71,6 +89,10 @@ while f < 3
   end
   let f = f + 1
 end
-echo "cmp_unknown_edges = $&unknown"
+if tfirst > 0
+  if unread = 0
+    echo "cmp_unknown_edges = $&unknown"
+  end
+end
 .endc
 .end

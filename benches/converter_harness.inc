@@ -23,8 +23,12 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VREF_RETURN iref_return 0 {iref_pin_tt}
 CREF iref 0 1p
+* the upstream mirror cannot drive the pin above its own supply
+XREF_COMPLIANCE vdd vdd iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pin, 100 MOhm and 5 pF returned to the pin's tt voltage at 256 nA
 RIN iin iin_return 100meg
 VIN_RETURN iin_return 0 {iin_pin_tt}
 CIN iin 0 5p
+* the potentiostat's mirror cannot pull the pin below ground
+XIN_COMPLIANCE 0 0 iin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

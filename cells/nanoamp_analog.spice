@@ -27,7 +27,6 @@ XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd vss switch_driver
 XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd vss switch_driver
 XD_ref_on ref_on ref_on_on ref_on_off vdd vss switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd vss switch_driver
-XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd vss switch_driver
 XD_bias_down bias_down pd pdb vdd vss switch_driver
 
 * core
@@ -54,7 +53,9 @@ XS_cmp_in bus_sum cmp_node cmp_in_on cmp_in_off vdd vss route_switch
 * loads
 XDUMMY dummy_term vbp vbpc vbnc pdb vdd vss dummy_load
 XPARK park vbp vbpc vbnc vdd vss park_load
-XCLAMP bus_sum clamp_on_on clamp_on_off vbp_clamp vdd vss bus_clamp
+* The clamp stays enabled. Switching it moved the channel charge of its sense devices, which sit
+* on bus_sum, and leaked about 1.7 nA into every sample that C took in P4.
+XCLAMP bus_sum vdd vss vbp_clamp vdd vss bus_clamp
 
 * reference and bias
 XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink

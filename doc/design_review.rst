@@ -97,3 +97,47 @@ test that covers the case, and says so where the cover is not built yet.
      - medium
      - No fallback. The ordering delay of the switch drivers is required at every corner.
      - convert and hold at every corner
+
+Second review
+-------------
+
+A second reading of the plan, with nothing simulated, raised five more cases. Each was checked on
+the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - What was done
+     - Covered by
+   * - 14
+     - The comparator resets to its own trip point while bus_sum enters P3 at the park voltage,
+       and with a coupling capacitor the threshold could follow the previous decision.
+     - The comparator's input switch closes in P2 as well as P3, so the coupling capacitor stores
+       the parked bus voltage against the trip point while reset is held, and reset is released
+       with the routing at the start of P3. The model's threshold extraction from whole P1 to P3
+       sequences waits for the model.
+     - comparator bench (decision_errors, each current after both previous decisions); the cmp_in
+       checks of the sequencer testbench
+   * - 15
+     - The noise of the shared J line adds coherently in every transfer and the model would miss it.
+     - vbp is filtered by 2 MOhm and 9 pF (about 8 kHz) in bias_gen. A shared per-phase noise term
+       in the model waits for the model.
+     - model (not built yet, listed in signoff/pending)
+   * - 16
+     - In power-down nothing supplies the current that the potentiostat keeps drawing out of iin.
+     - vbnc goes low in power-down, which cuts every memory, and two PMOS diodes in the dummy load
+       supply the pin from vdd and hold it near its active voltage.
+     - power (power_down_na and the pin shifts it prints)
+   * - 17
+     - A's sampling switch closes on the edge that opens C's while both are on bus_sum.
+     - Sampling switches open undelayed and close only after twice the routing delay
+       (sample_driver), so no switch closes until the routing has moved.
+     - convert; doubling (its phase sequence contains the C to A edge)
+   * - 18
+     - The rows that bind the extracted core are judged on the schematic.
+     - Not built yet. The drawn core gets its own configuration of kind analog with the held and
+       doubling rows, and the convert bench will load the extracted core.
+     - layout (listed in signoff/pending)

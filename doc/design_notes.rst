@@ -1,0 +1,113 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that went
+in. Figures name the bench and corner that showed them. All of them come from schematic
+simulations (no layout is drawn yet).
+
+Sequencer and drivers
+---------------------
+
+Routing delay too short at ff_hot
+   The first switch driver used two slow stages loaded by 4 um x 4 um MIM capacitors and gave
+   5.4 ns at ff_hot, right at the 5 ns floor. The capacitors went to 5 um x 5 um, which gives
+   7.7 to 9.2 ns at ff_hot and 23 to 29 ns at ss_cold (scratch driver deck).
+
+Switched-current cell
+---------------------
+
+Low output resistance
+   The first memory (lvt, w=0.7 l=8) and the J source both sat at the edge of saturation, so the
+   cell's output resistance was only about 440 MOhm and the held error moved with the terminal
+   voltage. The memory went to w=1.6 l=12 and its cascode to w=4.5 l=3.
+
+J source in triode at cold
+   On the real bias the J source's cascode (w=2 l=1) left the J source no Vds at 1.6 V and
+   -40 C, where vbpc bottoms out near 0.06 V, and the held error reached 2.66 nA at sf_cold. A
+   wide cascode (w=16 l=1) drops its Vgs and fixed it (hold: 0.95 nA at sf_cold).
+
+Memory near triode at 2.56 uA and 85 C
+   With the J side fixed, the ff_hot high-edge error (1.0 nA) came from the memory side. A longer
+   memory cascode (w=9 l=6, same W/L, about twice the gain) brought every corner under 1 nA
+   (hold: 0.57 nA at tt, 0.92 nA at sf_cold, the worst).
+
+Injection offset
+   With a half-size dummy switch the offset per transfer was +0.2 nA at tt. The dummy's NMOS was
+   trimmed from 0.42 um to 0.44 um, which leaves about 0.02 nA (hold, tt). The trim is steep:
+   0.46 um gives -0.15 nA.
+
+Top of the hold window at 1.6 V
+   At fs_hot the held error reached -7 nA with the terminal at 1.15 V, because the J source and
+   its cascode need about 0.46 V at 1.6 V and hot. The hold bench takes the window's top edge as
+   1.05 V at 1.6 V supplies (hold, fs_hot).
+
+Park load out of the window
+   One diode-connected replica fell to 0.38 to 0.51 V at -1.5 uA of net current. The park load is
+   three replicas in parallel, which keeps each memory inside its 0.51 to 2.56 uA range.
+
+Bus clamp ringing
+   The clamp's two-pole sense loop oscillated with 0.24 to 0.34 V peak to peak. A 50 fF Miller
+   capacitor across each sense stage fixed it.
+
+Reference and bias
+------------------
+
+Mirror unit outside the models
+   The w=4 l=25 unit of the reference mirror has no model bin, because the nfet_01v8 bins stop at
+   l=20. Each unit is two w=4 l=12.5 devices in series, in the reference sink and in the J mirror.
+
+No headroom for a cascoded J mirror
+   At 1.6 V and -40 C the PMOS diode needs 1.3 to 1.41 V, so a cascode on the J mirror does not
+   fit. The mirror runs without one and J still lands within 1.5% of 1.536 uA at every corner
+   (bias_start). vbpc comes from its own weak diode.
+
+Filtered J line too slow to start
+   A J line corner below 10 kHz needs about 100 us to settle to 1%. A switch shorts the filter
+   resistor until a timer capacitor, charged from the reference, trips about 35 us after release
+   at tt.
+
+Reference leakage at ff_hot
+   A transmission gate as the dump switch leaked 11 nA from vdd through its PMOS at ff_hot. Both
+   steering switches are lvt NMOS devices that work as a second cascode, and the worst reference
+   error is 0.08 nA (ref_sink, ff_hot, with the bench's own vncas).
+
+Reference cascode against the vncas replica
+   bias_gen makes vncas from a replica of a 128 nA w=4 l=1 cascode unit, while the first
+   reference sink used one w=2 l=2 cascode a side. Its output side then ran in triode and the
+   first whole conversion at tt gave 253 for 509 nA. The reference sink now uses four w=4 l=1
+   cascodes a side, so the replica matches (ref_sink, tt: 0.18 nA).
+
+Memory cascode bias
+   bias_gen's first vbnc came from a stack of four lvt devices at the core current, 1.036 V at tt
+   against the 1.12 V that the cell needs, and it did not track the memory. vbnc now comes from a
+   replica of the cell's cascode over a replica of its memory on one J copy (1.133 V at tt,
+   bias_start).
+
+Comparator
+----------
+
+Output polarity
+   Two inverting stages and one NOR gave cmp low when the bus rose. A second NOR restores the
+   polarity and keeps cmp low during reset.
+
+Whole converter
+---------------
+
+Clamp kicks on the J line
+   The first bus clamp ran its J replicas from the cells' vbp and vbpc and switched them on and
+   off every compare phase. Each switching pushed about 90 fC into the filtered vbp line, which
+   stepped vbp by up to 5 mV and recovered over tens of microseconds through the 2 MOhm filter.
+   Every cell's J then differed between its sampling and its output phase, and doubling showed
+   +4.2 nA at tt. The clamp's replicas now run from a line of their own (vbp_clamp, three mirror
+   units into a quarter-width J diode in bias_gen) without cascodes, and doubling at tt fell to
+   2.3 nA.
+
+Pin return voltage
+   The first convert bench returned the input's 100 MOhm to 0.95 V while the pin sits at
+   0.734 V at tt with 256 nA, so the source pushed about 2 nA into the pin. The benches now return
+   iin to 0.734 V and iref to 0.603 V (scratch pin deck, tt).
+
+Input path in power-down
+   With the J mirror off, the dummy load was a plain NMOS diode that can only sink current, while
+   the potentiostat keeps drawing current out of iin. In power-down vbnc now goes low, which cuts
+   every memory, and two PMOS diodes in the dummy load supply the pin from vdd.
