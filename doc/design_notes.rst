@@ -99,8 +99,31 @@ Clamp kicks on the J line
    stepped vbp by up to 5 mV and recovered over tens of microseconds through the 2 MOhm filter.
    Every cell's J then differed between its sampling and its output phase, and doubling showed
    +4.2 nA at tt. The clamp's replicas now run from a line of their own (vbp_clamp, three mirror
-   units into a quarter-width J diode in bias_gen) without cascodes, and doubling at tt fell to
-   2.3 nA.
+   units into four J source units in series in bias_gen) without cascodes.
+
+Clamp J line at half current
+   The first vbp_clamp diode was a single quarter-width pfet (w=0.5 l=4). The narrow device runs
+   at another threshold, so the clamp's replicas carried 0.80 uA instead of 1.54 uA, the high
+   clamp tripped right at the sampling voltage, and every positive compare read as 0 (codes 143,
+   0 and 191 at tt). Four w=2 l=4 units in series give 1.67 uA (scratch deck, tt).
+
+Clamp switching leaked into C's sample
+   Enabling and disabling the clamp every compare phase moved the source of its high sense device,
+   whose gate is bus_sum, so its channel charge (about 0.1 pC) flowed back into bus_sum over the
+   following microseconds while C sampled. Doubling showed +1.7 nA on a single slice at tt, and
+   0.01 nA with the clamp removed. The clamp is now held enabled (its output devices are off inside
+   the window), and the single slice shows 0.3 nA.
+
+Power-down input path below vss
+   Two pfet diodes in series need about 2.2 V at 256 nA, because the pfet threshold is near 1 V,
+   so the pin fell to -0.39 V. One diode holds it at 0.80 V at tt against 0.72 V in operation
+   (scratch pin deck).
+
+Pins without compliance during the supply ramp
+   With vdd below the thresholds nothing on the iref pin conducts, and the ideal 512 nA source
+   drove it far above the supply until ngspice stopped on a too small timestep. The benches'
+   pin sources now have the compliance of the upstream mirrors (a pfet clamp to vdd on iref and
+   an nfet clamp to vss on iin).
 
 Pin return voltage
    The first convert bench returned the input's 100 MOhm to 0.95 V while the pin sits at
