@@ -134,3 +134,19 @@ Input path in power-down
    With the J mirror off, the dummy load was a plain NMOS diode that can only sink current, while
    the potentiostat keeps drawing current out of iin. In power-down vbnc now goes low, which cuts
    every memory, and two PMOS diodes in the dummy load supply the pin from vdd.
+
+Open failures
+-------------
+
+Routing switches at 1.6 V and -40 C
+   The route_switch pairs a standard-Vt nfet with a standard-Vt pfet to keep off-current low at
+   ff_hot. At ss_cold and sf_cold the terminals sit at 0.6 to 0.9 V, where neither device is
+   on at 1.6 V, so outputs do not settle: doubling reads 955 nA at ss_cold and 18 nA at sf_cold,
+   and ss_cold converts every input to 0 or 128 (sign-off run). lvt devices with a longer channel,
+   sized against the ff_hot leakage, are the next step.
+
+Codes at tt one LSB off
+   The whole converter gives 170, 1 and 255 for 341, 3 and 509 nA at tt (sign-off run). Doubling
+   on one slice shows +0.3 nA, and with six slices on one bias +1.96 nA, so each bit adds a few
+   tenths of a nanoamp to a nanoamp at the bus. 509 nA sits 1 nA from its transition, which that
+   is enough to cross. The source of the remaining offset has not been found.

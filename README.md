@@ -13,15 +13,42 @@ each 1 decision, so there is no current DAC.
 ```
  iin ─┬─[a_in]─┐   bus_x ─┬─[a_x]─ A ─[a_sum]─┐
       ├─[b_in]─┼──────────┼─[b_x]─ B ─[b_sum]─┤ bus_sum ─[cmp_in]─ comparator ─► cmp
-      └─[dm]── dummy      └─[c_x]─ C ─[c_sum]─┤    ├─ bus_clamp (P3)
+      └─[dm]── dummy      └─[c_x]─ C ─[c_sum]─┤    ├─ bus_clamp
                                               │    └─[sum_park]─ park load (P1, P2)
  iref ─► ref_sink (1:1, 512 nA) ─[ref_on]─────┘ (else [ref_dump])
  iref ─► J mirror (J = 3 x iref) ─► cells, dummy, park load
- bias_gen (constant-gm, start-up, pd) ─► cascode and comparator biases
+ bias_gen (constant-gm, start-up, pd) ─► cascode, clamp and comparator biases
  sequencer (d_cosim) ─► switch drivers ─► every switch above; code, valid
 ```
 
-RESULTS_TABLE
+A conversion takes 36 clocks. Cells A and B each sample the input for three clocks, then every bit
+compares 2R with the reference on bus_sum (P3), lets C sample 2R less the reference when the bit is
+1 (P4), and copies C's current back into A and B through bus_x (P1, P2). The sequencer registers
+each decision at the edge that ends P3 and loads the code at the end of the frame.
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), taken from a whole run of
+`signoff run signoff/nanoamp.toml` on these circuits, at the corner named. Rows that miss stand in
+`signoff/pending` with their reasons. Active power leaves out the sequencer, which runs as RTL in
+d_cosim, and power-down current leaves out the input current.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| codes (LSB from ideal, worst of 341, 3, 509 nA) | 0 at tt, 2 elsewhere | 1 (170, 1, 255) | 126 | 1 | 1 | 0 |
+| held_error_na | 1 | 0.565 | 0.649 | 0.707 | 0.916 | 0.814 |
+| doubling_error_na | 3 | 1.96 | 955 | 0.86 | 18.4 | 0.73 |
+| phase_margin_deg (sampling loop) | at least 45 | 89.7 | 82.8 | 89.8 | 89.7 | 89.0 |
+| settle_us (bias start-up) | 50 | 14.4 | 21.2 | 9.3 | 23.5 | 18.7 |
+| wake_us after power-down | 200 | 156 | no good code | 156 | 156 | 156 |
+| wake_us after a 100 us supply ramp | 200 | 156 | no good code | 156 | 156 | 156 |
+| active_uw at 256 nA | 70 | 38.5 | | | | |
+| power_down_na | 100 | 5.2 | | | | |
+
+The sequencer's reset test in Icarus finds no unknown output. The real-number model, the
+sequencer's flow and the drawn core are not built yet, so their rows are open. At ss_cold and
+sf_cold the standard-Vt routing switches barely conduct in the middle of the terminal window at
+1.6 V and -40 C, which is the cause of every cold-corner miss above.
 
 ## Getting started
 
@@ -42,16 +69,16 @@ Run the project's tests and the whole sign-off, then print what is still open:
 make test
 ```
 
-`.ci/run` installs the Debian packages that the build uses and then runs the same two steps from a
+`.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one per figure group |
+| benches/ | ngspice testbenches and the sequencer's reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the sequencer's testbenches |
 | doc/ | design review and design notes |
