@@ -148,5 +148,5 @@ Routing switches at 1.6 V and -40 C
 Codes at tt one LSB off
    The whole converter gives 170, 1 and 255 for 341, 3 and 509 nA at tt (sign-off run). Doubling
    on one slice shows +0.3 nA, and with six slices on one bias +1.96 nA, so each bit adds a few
-   tenths of a nanoamp to a nanoamp at the bus. 509 nA sits 1 nA from its transition, which that
-   is enough to cross. The source of the remaining offset has not been found.
+   tenths of a nanoamp to a nanoamp at the bus. 509 nA sits 1 nA from its transition, and that
+   is enough to cross it. The source of the remaining offset has not been found.

@@ -53,6 +53,19 @@ module seq_tb;
         return (clock - 8) % 4 + 1;
     endfunction
 
+    // clock edges until the first frame starts, every output known on the way
+    task automatic check_wake(input string what);
+        int edges;
+        edges = 0;
+        while (!ctl[SAMPLE_A]) begin
+            @(posedge clk);
+            #100;
+            edges++;
+            check(!$isunknown({ctl, code, valid}), {"outputs known during ", what});
+        end
+        check(edges == 27, $sformatf("first frame %0d edges after %s, expected 27", edges, what));
+    endtask
+
     // one frame with the comparator answering for target; returns the loaded code
     task automatic run_frame(input logic [7:0] target, input bit check_table);
         int bit_index;
@@ -85,7 +98,6 @@ module seq_tb;
     endtask
 
     initial begin
-        int edges;
         logic [22:0] frozen;
 
         // reset
@@ -94,15 +106,8 @@ module seq_tb;
         check(ctl[BIAS_DOWN] && ctl[DUMMY_IN], "reset holds the bias down");
         rst_n = 1'b1;
 
-        // wake: first frame starts 26 edges after release
-        edges = 0;
-        while (!ctl[SAMPLE_A]) begin
-            @(posedge clk);
-            #100;
-            edges++;
-            check(!$isunknown({ctl, code, valid}), "outputs known after reset");
-        end
-        check(edges == 27, $sformatf("first frame after %0d edges, expected 27", edges));
+        // wake after reset
+        check_wake("reset");
 
         // frames back to back
         run_frame(8'haa, 1'b1);
@@ -131,13 +136,7 @@ module seq_tb;
         // release: same wake sequence
         @(negedge clk);
         pd = 1'b0;
-        edges = 0;
-        while (!ctl[SAMPLE_A]) begin
-            @(posedge clk);
-            #100;
-            edges++;
-        end
-        check(edges == 27, $sformatf("frame after release in %0d edges, expected 27", edges));
+        check_wake("release");
         run_frame(8'h80, 1'b1);
 
         $display("%0d passed, %0d failed", passed, failed);
