@@ -47,7 +47,6 @@ XD_a_sum sum a_sum_on a_sum_off vdd 0 switch_driver
 XD_b_sum sum b_sum_on b_sum_off vdd 0 switch_driver
 XD_ref_on sum ref_on_on ref_on_off vdd 0 switch_driver
 XD_ref_dump sum_park ref_dump_on ref_dump_off vdd 0 switch_driver
-XD_clamp_on sum clamp_on_on clamp_on_off vdd 0 switch_driver
 XD_sum_park sum_park sum_park_on sum_park_off vdd 0 switch_driver
 XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd 0 switch_driver
 XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
@@ -58,7 +57,7 @@ XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
 .subckt bus_bench cmp supply vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off params: inet=0
 
 * sampled current, parked on a dummy outside P1 and P2
@@ -107,49 +106,49 @@ Vsupply1 vdd supply1 0
 XT1 c1 supply1 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-256n
 Vsupply2 vdd supply2 0
 XT2 c2 supply2 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-8n
 Vsupply3 vdd supply3 0
 XT3 c3 supply3 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-2n
 Vsupply4 vdd supply4 0
 XT4 c4 supply4 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-1n
 Vsupply5 vdd supply5 0
 XT5 c5 supply5 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=1n
 Vsupply6 vdd supply6 0
 XT6 c6 supply6 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=2n
 Vsupply7 vdd supply7 0
 XT7 c7 supply7 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=8n
 Vsupply8 vdd supply8 0
 XT8 c8 supply8 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
-+ ref_on_on ref_on_off ref_dump_on ref_dump_off clamp_on_on clamp_on_off sum_park_on sum_park_off
++ ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=256n
 
 .control

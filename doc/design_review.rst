@@ -68,7 +68,8 @@ test that covers the case, and says so where the cover is not built yet.
    * - 8
      - At ff_hot bus_sum rails in P3, so the held cells' off switches see about 1 V and leak.
      - high
-     - bus_clamp holds bus_sum inside the terminal window in P3, and the hold bench holds the
+     - bus_clamp holds bus_sum inside the terminal window (it stays enabled, since switching it
+       disturbed C's samples), and the hold bench holds the
        terminal at both window edges.
      - hold (held_error at ff_hot and fs_hot); convert at ff_hot
    * - 9
