@@ -12,8 +12,7 @@ XHSE hs en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * high clamp output and disable pull-up
 XHC vss yh bus vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor across the sense stage keeps the clamp loop from ringing. It is 160 fF because
-* the long sense cascode puts a slow pole at its source, and 50 fF left 0.5 V of ringing at ff_hot.
+* Miller capacitor across the sense stage keeps the clamp loop from ringing
 XHM yh bus sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XHD yh en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
