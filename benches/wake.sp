@@ -31,16 +31,23 @@ while pulse < 4
   if tvalid > t_start
     let tread = tvalid + 1u
     let code = 0
+    let unread = 0
     let bit = 0
     while bit < 8
       let level = -1
       meas tran level find v(code$&bit) at=$&tread
+      if level < 0
+        let unread = 1
+      end
       if level > vh
         let code = code + 2^bit
       end
       let bit = bit + 1
     end
     echo "code_at_pulse_$&pulse = $&code"
+    if unread > 0
+      let code = -100
+    end
     if abs(code - ideal_code) <= 2
       if found = 0
         let found = 1
