@@ -27,6 +27,7 @@ XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd vss switch_driver
 XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd vss switch_driver
 XD_ref_on ref_on ref_on_on ref_on_off vdd vss switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd vss switch_driver
+XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd vss switch_driver
 XD_bias_down bias_down pd pdb vdd vss switch_driver
 
 * core
@@ -49,13 +50,17 @@ XS_b_park term_b park b_park_on b_park_off vdd vss route_switch
 XS_c_park term_c park c_park_on c_park_off vdd vss route_switch
 XS_sum_park bus_sum park sum_park_on sum_park_off vdd vss route_switch
 XS_cmp_in bus_sum cmp_node cmp_in_on cmp_in_off vdd vss route_switch
+* The clamp rests on the park node while C samples, so neither its current nor its recovery
+* reaches C's sample. It returns in P1, when bus_sum is parked too, so it comes back at rest.
+XS_clamp_sum clamp_node bus_sum clamp_on_on clamp_on_off vdd vss route_switch
+XS_clamp_park clamp_node park clamp_on_off clamp_on_on vdd vss route_switch
 
 * loads
 XDUMMY dummy_term vbp vbpc vbnc pdb vdd vss dummy_load
 XPARK park vbp vbpc vbnc vdd vss park_load
 * The clamp stays enabled. Switching it moved the channel charge of its sense devices, which sit
 * on bus_sum, and leaked about 1.7 nA into every sample that C took in P4.
-XCLAMP bus_sum vdd vss vbp_clamp vdd vss bus_clamp
+XCLAMP clamp_node vdd vss vbp_clamp vdd vss bus_clamp
 
 * reference and bias
 XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink

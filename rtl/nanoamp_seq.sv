@@ -118,6 +118,7 @@ module nanoamp_seq (
                 c[SUM_PARK] = 1'b1;
                 c[X_PARK] = 1'b1;
                 c[REF_DUMP] = 1'b1;
+                c[CLAMP_ON] = 1'b1;
             end
 
             default: begin
@@ -125,6 +126,10 @@ module nanoamp_seq (
                 c[CMP_IN] = (phase == P2 || phase == P3);
                 c[DUMMY_IN] = !(first_bit && (phase == P1 || phase == P2));
                 c[X_PARK] = first_bit || phase == P3 || phase == P4;
+
+                // The clamp leaves bus_sum while C samples and rests on the park node, so
+                // neither its current nor its recovery reaches C's sample.
+                c[CLAMP_ON] = (phase != P4);
 
                 case (phase)
                     P1: begin
@@ -152,7 +157,6 @@ module nanoamp_seq (
                         c[B_SUM] = 1'b1;
                         c[C_PARK] = 1'b1;
                         c[REF_ON] = 1'b1;
-                        c[CLAMP_ON] = 1'b1;
                     end
                     default: begin
                         c[A_SUM] = 1'b1;

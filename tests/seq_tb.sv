@@ -83,7 +83,7 @@ module seq_tb;
                 check(ctl[B_IN] == (clock >= 3 && clock < 6), $sformatf("b_in, clock %0d", clock));
                 check(ctl[CMP_RESET] == (phase != 3), $sformatf("reset, clock %0d", clock));
                 check(ctl[CMP_IN] == (phase == 2 || phase == 3), $sformatf("cmp_in, clock %0d", clock));
-                check(ctl[CLAMP_ON] == (phase == 3), $sformatf("clamp, clock %0d", clock));
+                check(ctl[CLAMP_ON] == (phase != 4), $sformatf("clamp on bus_sum, clock %0d", clock));
                 check(ctl[SUM_PARK] == (phase == 1 || phase == 2), $sformatf("bus_sum park, clock %0d", clock));
                 check(ctl[C_X] == (clock >= 8 && (phase == 1 || phase == 2)), $sformatf("c_x, clock %0d", clock));
                 if (phase == 3) check(ctl[REF_ON], $sformatf("reference on in P3, clock %0d", clock));
