@@ -27,8 +27,8 @@ cb_iref ret_b iref_b 1p
 vb_ret ret_b 0 0.6
 xb_clamp vdd_b vdd_b iref_b vdd_b sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xa iref_a vbp_a vbpc_a vbnc_a vncas_a vbn_cmp_a vbp_cmp_a vbp_clamp_a pd_a pdb_a vdd_bias_a 0 bias_gen
-xb iref_b vbp_b vbpc_b vbnc_b vncas_b vbn_cmp_b vbp_cmp_b vbp_clamp_b 0 vdd_b vdd_bias_b 0 bias_gen
+xa iref_a vbp_a vbpc_a vbnc_a vncas_a vbn_cmp_a vbp_cmp_a vbp_aux_a pd_a pdb_a vdd_bias_a 0 bias_gen
+xb iref_b vbp_b vbpc_b vbnc_b vncas_b vbn_cmp_b vbp_cmp_b vbp_aux_b 0 vdd_b vdd_bias_b 0 bias_gen
 xa_in iref_a vncas_a ref_input
 xb_in iref_b vncas_b ref_input
 xa_load vdd_a vbp_a vbpc_a vbn_cmp_a vbp_cmp_a term_a ja icmp_a loads

@@ -14,7 +14,7 @@ RREF iref iref_return 100meg
 VIREF_RETURN iref_return 0 0.603
 CREF iref 0 1p
 XREF iref vnref vncas ref_spare 0 vdd vdd 0 vdd 0 ref_sink
-XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp 0 vdd vdd 0 bias_gen
+XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * cell sources return near the cells' sampling voltage
 VSRC_RETURN src_return 0 0.75
@@ -54,7 +54,7 @@ XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
 * one bus_sum with its own loads, held cells, reference and comparator
 * The four decisions take +256 nA, inet, -256 nA and inet, so inet follows both results.
 * Each cell samples 256 nA + inet/2, and the reference takes 512 nA back off the sum.
-.subckt bus_bench cmp supply vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+.subckt bus_bench cmp supply vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
@@ -71,8 +71,8 @@ XS_dummy_in src spare dummy_in_on dummy_in_off vdd 0 route_switch
 XSPARE spare vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * held cells
-XA term_a sample_a_on sample_a_off vbp vbpc vbnc vdd 0 si_cell
-XB term_b sample_b_on sample_b_off vbp vbpc vbnc vdd 0 si_cell
+XA term_a sample_a_on sample_a_off vbp vbpc vbp_aux vdd 0 si_cell
+XB term_b sample_b_on sample_b_off vbp vbpc vbp_aux vdd 0 si_cell
 XS_a_park term_a park a_park_on a_park_off vdd 0 route_switch
 XS_b_park term_b park b_park_on b_park_off vdd 0 route_switch
 VA_SUM term_a sum_a 0
@@ -92,7 +92,7 @@ XREFB irefb vnrefb vncas ref_out ref_on_on ref_on_off ref_dump_on ref_dump_off v
 CWIRE bus 0 100f
 XPARK park vbp vbpc vbnc vdd 0 park_load
 XS_sum_park bus park sum_park_on sum_park_off vdd 0 route_switch
-XCLAMP bus vdd 0 vbp_clamp vdd 0 bus_clamp
+XCLAMP bus vdd 0 vbp_aux vdd 0 bus_clamp
 
 * comparator and the sequencer's input gate
 XS_cmp_in bus in cmp_in_on cmp_in_off vdd 0 route_switch
@@ -103,49 +103,49 @@ XLOAD_N cmp_seen cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 p
 
 * test buses, in order of net current
 Vsupply1 vdd supply1 0
-XT1 c1 supply1 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT1 c1 supply1 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-256n
 Vsupply2 vdd supply2 0
-XT2 c2 supply2 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT2 c2 supply2 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-8n
 Vsupply3 vdd supply3 0
-XT3 c3 supply3 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT3 c3 supply3 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-2n
 Vsupply4 vdd supply4 0
-XT4 c4 supply4 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT4 c4 supply4 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=-1n
 Vsupply5 vdd supply5 0
-XT5 c5 supply5 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT5 c5 supply5 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=1n
 Vsupply6 vdd supply6 0
-XT6 c6 supply6 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT6 c6 supply6 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=2n
 Vsupply7 vdd supply7 0
-XT7 c7 supply7 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT7 c7 supply7 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off
 + cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off bus_bench inet=8n
 Vsupply8 vdd supply8 0
-XT8 c8 supply8 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_clamp
+XT8 c8 supply8 vdd iref_return src_return vncas vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux
 + sample_a_on sample_a_off sample_b_on sample_b_off a_in_on a_in_off b_in_on b_in_off dummy_in_on
 + dummy_in_off a_park_on a_park_off b_park_on b_park_off a_sum_on a_sum_off b_sum_on b_sum_off
 + ref_on_on ref_on_off ref_dump_on ref_dump_off sum_park_on sum_park_off

@@ -17,7 +17,7 @@ Iref rret iref 512n
 Rref iref rret 100meg
 Cref iref rret 1p
 Xsink iref vnref vncas refout 0 vdd vdd 0 vdd 0 ref_sink
-Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp 0 vdd vdd 0 bias_gen
+Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * clocks
 * The sampling switch opens at the clock edge and the routing follows 20 ns later.
@@ -40,7 +40,7 @@ XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 p
 * The source moves to its own dummy load when the cell lets go, as the input does in the macro,
 * because an open 100 Meg source rails within microseconds and leaks back through the off switch.
 * sink 2 nA, low edge
-X1 t1 s sb vbp vbpc vbnc vdd 0 si_cell
+X1 t1 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm1 t1 b1 0
 Cb1 b1 0 0.3p
 Xr1 b1 i1 ron ronb vdd 0 route_switch
@@ -52,7 +52,7 @@ Xs1 i1 d1 eon eonb vdd 0 route_switch
 Xd1 d1 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 8 nA, low edge
-X2 t2 s sb vbp vbpc vbnc vdd 0 si_cell
+X2 t2 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm2 t2 b2 0
 Cb2 b2 0 0.3p
 Xr2 b2 i2 ron ronb vdd 0 route_switch
@@ -64,7 +64,7 @@ Xs2 i2 d2 eon eonb vdd 0 route_switch
 Xd2 d2 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 32 nA, low edge
-X3 t3 s sb vbp vbpc vbnc vdd 0 si_cell
+X3 t3 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm3 t3 b3 0
 Cb3 b3 0 0.3p
 Xr3 b3 i3 ron ronb vdd 0 route_switch
@@ -76,7 +76,7 @@ Xs3 i3 d3 eon eonb vdd 0 route_switch
 Xd3 d3 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 128 nA, low edge
-X4 t4 s sb vbp vbpc vbnc vdd 0 si_cell
+X4 t4 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm4 t4 b4 0
 Cb4 b4 0 0.3p
 Xr4 b4 i4 ron ronb vdd 0 route_switch
@@ -88,7 +88,7 @@ Xs4 i4 d4 eon eonb vdd 0 route_switch
 Xd4 d4 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 512 nA, low edge
-X5 t5 s sb vbp vbpc vbnc vdd 0 si_cell
+X5 t5 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm5 t5 b5 0
 Cb5 b5 0 0.3p
 Xr5 b5 i5 ron ronb vdd 0 route_switch
@@ -100,7 +100,7 @@ Xs5 i5 d5 eon eonb vdd 0 route_switch
 Xd5 d5 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 1024 nA, low edge
-X6 t6 s sb vbp vbpc vbnc vdd 0 si_cell
+X6 t6 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm6 t6 b6 0
 Cb6 b6 0 0.3p
 Xr6 b6 i6 ron ronb vdd 0 route_switch
@@ -112,7 +112,7 @@ Xs6 i6 d6 eon eonb vdd 0 route_switch
 Xd6 d6 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 2 nA, low edge
-X7 t7 s sb vbp vbpc vbnc vdd 0 si_cell
+X7 t7 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm7 t7 b7 0
 Cb7 b7 0 0.3p
 Xr7 b7 i7 ron ronb vdd 0 route_switch
@@ -124,7 +124,7 @@ Xs7 i7 d7 eon eonb vdd 0 route_switch
 Xd7 d7 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 8 nA, low edge
-X8 t8 s sb vbp vbpc vbnc vdd 0 si_cell
+X8 t8 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm8 t8 b8 0
 Cb8 b8 0 0.3p
 Xr8 b8 i8 ron ronb vdd 0 route_switch
@@ -136,7 +136,7 @@ Xs8 i8 d8 eon eonb vdd 0 route_switch
 Xd8 d8 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 32 nA, low edge
-X9 t9 s sb vbp vbpc vbnc vdd 0 si_cell
+X9 t9 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm9 t9 b9 0
 Cb9 b9 0 0.3p
 Xr9 b9 i9 ron ronb vdd 0 route_switch
@@ -148,7 +148,7 @@ Xs9 i9 d9 eon eonb vdd 0 route_switch
 Xd9 d9 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 128 nA, low edge
-X10 t10 s sb vbp vbpc vbnc vdd 0 si_cell
+X10 t10 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm10 t10 b10 0
 Cb10 b10 0 0.3p
 Xr10 b10 i10 ron ronb vdd 0 route_switch
@@ -160,7 +160,7 @@ Xs10 i10 d10 eon eonb vdd 0 route_switch
 Xd10 d10 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 512 nA, low edge
-X11 t11 s sb vbp vbpc vbnc vdd 0 si_cell
+X11 t11 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm11 t11 b11 0
 Cb11 b11 0 0.3p
 Xr11 b11 i11 ron ronb vdd 0 route_switch
@@ -172,7 +172,7 @@ Xs11 i11 d11 eon eonb vdd 0 route_switch
 Xd11 d11 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 1024 nA, low edge
-X12 t12 s sb vbp vbpc vbnc vdd 0 si_cell
+X12 t12 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm12 t12 b12 0
 Cb12 b12 0 0.3p
 Xr12 b12 i12 ron ronb vdd 0 route_switch
@@ -184,7 +184,7 @@ Xs12 i12 d12 eon eonb vdd 0 route_switch
 Xd12 d12 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 2 nA, high edge
-X13 t13 s sb vbp vbpc vbnc vdd 0 si_cell
+X13 t13 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm13 t13 b13 0
 Cb13 b13 0 0.3p
 Xr13 b13 i13 ron ronb vdd 0 route_switch
@@ -196,7 +196,7 @@ Xs13 i13 d13 eon eonb vdd 0 route_switch
 Xd13 d13 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 8 nA, high edge
-X14 t14 s sb vbp vbpc vbnc vdd 0 si_cell
+X14 t14 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm14 t14 b14 0
 Cb14 b14 0 0.3p
 Xr14 b14 i14 ron ronb vdd 0 route_switch
@@ -208,7 +208,7 @@ Xs14 i14 d14 eon eonb vdd 0 route_switch
 Xd14 d14 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 32 nA, high edge
-X15 t15 s sb vbp vbpc vbnc vdd 0 si_cell
+X15 t15 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm15 t15 b15 0
 Cb15 b15 0 0.3p
 Xr15 b15 i15 ron ronb vdd 0 route_switch
@@ -220,7 +220,7 @@ Xs15 i15 d15 eon eonb vdd 0 route_switch
 Xd15 d15 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 128 nA, high edge
-X16 t16 s sb vbp vbpc vbnc vdd 0 si_cell
+X16 t16 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm16 t16 b16 0
 Cb16 b16 0 0.3p
 Xr16 b16 i16 ron ronb vdd 0 route_switch
@@ -232,7 +232,7 @@ Xs16 i16 d16 eon eonb vdd 0 route_switch
 Xd16 d16 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 512 nA, high edge
-X17 t17 s sb vbp vbpc vbnc vdd 0 si_cell
+X17 t17 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm17 t17 b17 0
 Cb17 b17 0 0.3p
 Xr17 b17 i17 ron ronb vdd 0 route_switch
@@ -244,7 +244,7 @@ Xs17 i17 d17 eon eonb vdd 0 route_switch
 Xd17 d17 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * sink 1024 nA, high edge
-X18 t18 s sb vbp vbpc vbnc vdd 0 si_cell
+X18 t18 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm18 t18 b18 0
 Cb18 b18 0 0.3p
 Xr18 b18 i18 ron ronb vdd 0 route_switch
@@ -256,7 +256,7 @@ Xs18 i18 d18 eon eonb vdd 0 route_switch
 Xd18 d18 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 2 nA, high edge
-X19 t19 s sb vbp vbpc vbnc vdd 0 si_cell
+X19 t19 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm19 t19 b19 0
 Cb19 b19 0 0.3p
 Xr19 b19 i19 ron ronb vdd 0 route_switch
@@ -268,7 +268,7 @@ Xs19 i19 d19 eon eonb vdd 0 route_switch
 Xd19 d19 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 8 nA, high edge
-X20 t20 s sb vbp vbpc vbnc vdd 0 si_cell
+X20 t20 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm20 t20 b20 0
 Cb20 b20 0 0.3p
 Xr20 b20 i20 ron ronb vdd 0 route_switch
@@ -280,7 +280,7 @@ Xs20 i20 d20 eon eonb vdd 0 route_switch
 Xd20 d20 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 32 nA, high edge
-X21 t21 s sb vbp vbpc vbnc vdd 0 si_cell
+X21 t21 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm21 t21 b21 0
 Cb21 b21 0 0.3p
 Xr21 b21 i21 ron ronb vdd 0 route_switch
@@ -292,7 +292,7 @@ Xs21 i21 d21 eon eonb vdd 0 route_switch
 Xd21 d21 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 128 nA, high edge
-X22 t22 s sb vbp vbpc vbnc vdd 0 si_cell
+X22 t22 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm22 t22 b22 0
 Cb22 b22 0 0.3p
 Xr22 b22 i22 ron ronb vdd 0 route_switch
@@ -304,7 +304,7 @@ Xs22 i22 d22 eon eonb vdd 0 route_switch
 Xd22 d22 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 512 nA, high edge
-X23 t23 s sb vbp vbpc vbnc vdd 0 si_cell
+X23 t23 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm23 t23 b23 0
 Cb23 b23 0 0.3p
 Xr23 b23 i23 ron ronb vdd 0 route_switch
@@ -316,7 +316,7 @@ Xs23 i23 d23 eon eonb vdd 0 route_switch
 Xd23 d23 vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * source 1024 nA, high edge
-X24 t24 s sb vbp vbpc vbnc vdd 0 si_cell
+X24 t24 s sb vbp vbpc vbp_aux vdd 0 si_cell
 Vm24 t24 b24 0
 Cb24 b24 0 0.3p
 Xr24 b24 i24 ron ronb vdd 0 route_switch

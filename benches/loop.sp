@@ -12,24 +12,26 @@ Iref rret iref 512n
 Rref iref rret 100meg
 Cref iref rret 1p
 Xsink iref vnref vncas refout 0 vdd vdd 0 vdd 0 ref_sink
-Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp 0 vdd vdd 0 bias_gen
+Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * si_cell with the memory gate on its own pin for the loop break
 * Devices must stay identical to cells/si_cell.spice, and the deck checks this against a real cell below.
-.subckt si_cell_open t s sb hold gate vbp vbpc vbnc vdd vss
+.subckt si_cell_open t s sb hold gate vbp vbpc vbp_aux vdd vss
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM x gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMC t nc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XBN nc x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP nc vbp_aux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XSN t s hold vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSP t sb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDN hold sb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.128 as=0.128 pd=1.46 ps=1.46
+XDN hold sb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.445 l=0.15 ad=0.129 as=0.129 pd=1.47 ps=1.47
 XDP hold s hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends si_cell_open
 
 * sampling 2 nA, sinking into t
-X1 t1 s sb h1 g1 vbp vbpc vbnc vdd 0 si_cell_open
+X1 t1 s sb h1 g1 vbp vbpc vbp_aux vdd 0 si_cell_open
 Vi1 g1 h1 dc 0 ac 1
 Xr1 t1 b1 s sb vdd 0 route_switch
 Cb1 b1 ret 0.3p
@@ -37,7 +39,7 @@ Rb1 b1 ret 100meg
 Ib1 0 b1 dc 2n
 
 * sampling 2 nA, sourcing out of t
-X2 t2 s sb h2 g2 vbp vbpc vbnc vdd 0 si_cell_open
+X2 t2 s sb h2 g2 vbp vbpc vbp_aux vdd 0 si_cell_open
 Vi2 g2 h2 dc 0 ac 1
 Xr2 t2 b2 s sb vdd 0 route_switch
 Cb2 b2 ret 0.3p
@@ -45,7 +47,7 @@ Rb2 b2 ret 100meg
 Ib2 0 b2 dc -2n
 
 * sampling 1024 nA, sinking into t
-X3 t3 s sb h3 g3 vbp vbpc vbnc vdd 0 si_cell_open
+X3 t3 s sb h3 g3 vbp vbpc vbp_aux vdd 0 si_cell_open
 Vi3 g3 h3 dc 0 ac 1
 Xr3 t3 b3 s sb vdd 0 route_switch
 Cb3 b3 ret 0.3p
@@ -53,7 +55,7 @@ Rb3 b3 ret 100meg
 Ib3 0 b3 dc 1024n
 
 * sampling 1024 nA, sourcing out of t
-X4 t4 s sb h4 g4 vbp vbpc vbnc vdd 0 si_cell_open
+X4 t4 s sb h4 g4 vbp vbpc vbp_aux vdd 0 si_cell_open
 Vi4 g4 h4 dc 0 ac 1
 Xr4 t4 b4 s sb vdd 0 route_switch
 Cb4 b4 ret 0.3p
@@ -61,14 +63,14 @@ Rb4 b4 ret 100meg
 Ib4 0 b4 dc -1024n
 
 * reference cell at the 1024 nA sink point
-Xref tref s sb vbp vbpc vbnc vdd 0 si_cell
+Xref tref s sb vbp vbpc vbp_aux vdd 0 si_cell
 Xrref tref bref s sb vdd 0 route_switch
 Cbref bref ret 0.3p
 Rbref bref ret 100meg
 Ibref 0 bref dc 1024n
 
 * on-resistance, hold node swept with 1 mV across the switch
-Xron tron s sb hron hron vbp vbpc vbnc vdd 0 si_cell_open
+Xron tron s sb hron hron vbp vbpc vbp_aux vdd 0 si_cell_open
 Vtron tron 0 0.8
 Vhron hron tron -1m
 

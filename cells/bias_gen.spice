@@ -1,5 +1,5 @@
 * bias_gen: J mirror, constant-gm reference with start-up, power-down
-.subckt bias_gen vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp pd pdb vdd vss
+.subckt bias_gen vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux pd pdb vdd vss
 
 * J mirror
 * twelve 128 nA units of the iref input give J = 1.536 uA. Each w=4 l=25 unit is two l=12.5
@@ -111,21 +111,23 @@ XMBPA vbp_cmp vbp_cmp bp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XMBPB bp1 vbp_cmp bp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBPC bp2 vbp_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbp_clamp
-* three mirror units into four J source units in series, so the clamp's w=2 l=4 replicas carry J
-* on a line of their own. A single quarter-width diode runs at another threshold and gave half of J.
+* vbp_aux
+* Unfiltered J line for the clamp's replicas and the cells' cascode boosters, kept apart from vbp
+* so that their switching kicks stay off the filtered line. Three mirror units into four J source
+* units in series, so a w=2 l=4 device on it carries J. A single quarter-width diode runs at
+* another threshold and gave half of J.
 XCL1U cl1 vnref cl1m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCL1L cl1m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCL2U cl1 vnref cl2m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCL2L cl2m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCL3U cl1 vnref cl3m vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCL3L cl3m vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCLE vbp_clamp pdb cl1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLD1 cld1 vbp_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCLD2 cld2 vbp_clamp cld1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCLD3 cld3 vbp_clamp cld2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCLD4 vbp_clamp vbp_clamp cld3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCLUP vbp_clamp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLE vbp_aux pdb cl1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLD1 cld1 vbp_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLD2 cld2 vbp_aux cld1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLD3 cld3 vbp_aux cld2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLD4 vbp_aux vbp_aux cld3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLUP vbp_aux pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vncas
 * replica of the ref_sink cascode at 128 nA a unit, its source lifted by the 11-unit

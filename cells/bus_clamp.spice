@@ -1,12 +1,12 @@
 * bus_clamp: replica-referenced high and low clamps for bus_sum
-.subckt bus_clamp bus en enb vbp_clamp vdd vss
+.subckt bus_clamp bus en enb vbp_aux vdd vss
 
 * high clamp sense
 * Memory replica 1.7 times longer, so it trips about 70 mV above the cells' sampling voltage at J
 XHE hj enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The J replica runs from a line of its own and has no cascodes. Switched on the cells' vbp,
 * vbpc and vbnc, it kicked every cell's J by 2 to 4 nA after each compare phase.
-XHJ yh vbp_clamp hj vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHJ yh vbp_aux hj vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHS yh bus hs vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XHSE hs en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -19,7 +19,7 @@ XHD yh en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 * low clamp sense
 * Memory replica 1.7 times shorter, so it trips about 70 mV below the sampling voltage
 XLE lj enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLJ zl vbp_clamp lj vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLJ zl vbp_aux lj vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLS zl bus vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=7 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * low clamp output and disable pull-down

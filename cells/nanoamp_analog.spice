@@ -32,7 +32,7 @@ XD_bias_down bias_down pd pdb vdd vss switch_driver
 
 * core
 XCORE term_a term_b term_c sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off
-+ cmp_node cmp_reset_on cmp_reset_off cmp vbp vbpc vbnc vbn_cmp vbp_cmp vdd vss nanoamp_core
++ cmp_node cmp_reset_on cmp_reset_off cmp vbp vbpc vbp_aux vbn_cmp vbp_cmp vdd vss nanoamp_core
 
 * routing switches
 XS_a_in term_a iin a_in_on a_in_off vdd vss route_switch
@@ -60,11 +60,11 @@ XDUMMY dummy_term vbp vbpc vbnc pdb vdd vss dummy_load
 XPARK park vbp vbpc vbnc vdd vss park_load
 * The clamp stays enabled. Switching it moved the channel charge of its sense devices, which sit
 * on bus_sum, and leaked about 1.7 nA into every sample that C took in P4.
-XCLAMP clamp_node vdd vss vbp_clamp vdd vss bus_clamp
+XCLAMP clamp_node vdd vss vbp_aux vdd vss bus_clamp
 
 * reference and bias
 XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
-XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp pd pdb vdd vss bias_gen
+XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux pd pdb vdd vss bias_gen
 
 * wire load estimates, not devices
 CW_bus_sum bus_sum vss 100f

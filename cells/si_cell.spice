@@ -1,5 +1,5 @@
 * si_cell: cascoded class-A switched-current memory cell
-.subckt si_cell t s sb vbp vbpc vbnc vdd vss
+.subckt si_cell t s sb vbp vbpc vbp_aux vdd vss
 
 * J source and cascode
 XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -7,12 +7,17 @@ XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * -40 C, where vbpc bottoms out near vss.
 XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* memory and cascode
-* Wide lvt memory keeps its saturation voltage near 0.45 V at 2.56 uA, so memory and cascode both stay saturated with the terminal at 0.7 V
+* memory and regulated cascode
+* Wide lvt memory keeps its saturation voltage near 0.45 V at 2.56 uA
 XM x g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* Wide cascode runs near weak inversion and needs little headroom. Its length doubles its gain, which
-* the memory needs near triode at 2.56 uA and 85 C.
-XMC t vbnc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* Wide cascode runs near weak inversion and needs little headroom
+XMC t nc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* The booster holds the memory's drain at its own Vgs, about 0.4 V at tt, wherever the terminal
+* goes. A plain cascode on a fixed gate lost 0.1 to 0.3 nA each time a held cell drove a bus
+* 0.1 V away from the voltage at which it sampled.
+XBN nc x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 0.11 uA from the unfiltered J line, which keeps its kicks off the filtered vbp
+XBP nc vbp_aux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold capacitor
 XCH g vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -23,8 +28,10 @@ XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * dummy switch
-* NMOS half trimmed from 0.42 to 0.44 to null the injection at tt
-XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 ad=0.128 as=0.128 pd=1.46 ps=1.46
+* NMOS half sized on the whole converter at tt, where 0.445 leaves under 0.05 nA a bit. The
+* split of the channel charge follows the bus on the terminal and the real driver edge, so a cell
+* bench with a plain capacitor there gives another size.
+XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.445 l=0.15 ad=0.129 as=0.129 pd=1.47 ps=1.47
 XDP g s g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends si_cell
