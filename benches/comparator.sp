@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 * master current and biases
 IREF 0 iref 512n
 RREF iref iref_return 100meg
-VIREF_RETURN iref_return 0 0.603
+VIREF_RETURN iref_return 0 0.600
 CREF iref 0 1p
 XREF iref vnref vncas ref_spare 0 vdd vdd 0 vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen

@@ -4,7 +4,7 @@ convert: three conversions of 341, 3 and 509 nA on the whole converter
 .include cells/nanoamp_analog.spice
 
 * pin voltages at tt, 1.8 V, 256 nA in
-.param iin_pin_tt=0.734 iref_pin_tt=0.603
+.param iin_pin_tt=0.723 iref_pin_tt=0.600
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)

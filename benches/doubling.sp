@@ -80,7 +80,7 @@ XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd 0 switch_driver
 XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd 0 switch_driver
 
-.param iref_pin_tt=0.603 sum_pin_tt=0.78
+.param iref_pin_tt=0.600 sum_pin_tt=0.78
 * input currents into C, 100 MOhm and 1 pF returned near the terminal voltage; output into a park load
 I2 0 src2 2n
 R2 src2 ret2 100meg

@@ -12,7 +12,7 @@ Velo elo 0 {vlow}
 Vehi ehi 0 {vhigh}
 
 * master current into the reference sink, which makes vnref for the bias generator
-Vrefret rret 0 0.603
+Vrefret rret 0 0.600
 Iref rret iref 512n
 Rref iref rret 100meg
 Cref iref rret 1p

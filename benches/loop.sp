@@ -7,7 +7,7 @@ Vsb sb 0 0
 Vret ret 0 0.75
 
 * master current into the reference sink, which makes vnref for the bias generator
-Vrefret rret 0 0.603
+Vrefret rret 0 0.600
 Iref rret iref 512n
 Rref iref rret 100meg
 Cref iref rret 1p

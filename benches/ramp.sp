@@ -3,7 +3,7 @@ ramp: first good code after a 100 us supply ramp
 .include cells/nanoamp_core.spice
 .include cells/nanoamp_analog.spice
 
-.param iin_pin_tt=0.734 iref_pin_tt=0.603
+.param iin_pin_tt=0.723 iref_pin_tt=0.600
 
 * supply ramps from 10 to 110 us, power-on reset held until the ramp ends
 Vdd vdd 0 pwl(0 0 10u 0 110u {vdd})

@@ -3,7 +3,7 @@ ref_sink testbench
 .option num_threads=1
 .option method=gear
 * pin voltage at tt with 512 nA
-.param pin_tt=0.603
+.param pin_tt=0.600
 .param edge=2n gap=2n
 
 Vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Cref source return 1p
 Vpin source iref 0
 
 * vncas from the bias generator, on the reference's own vnref
-XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_clamp 0 vdd vdd 0 bias_gen
+XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 * steering: dumped to 10 us, on the bus to 30 us, dumped after, break before make
 Von on 0 pwl(0 0 {10u+gap} 0 {10u+gap+edge} {vdd} 30u {vdd} {30u+edge} 0)
 Vonb onb 0 pwl(0 {vdd} {10u+gap} {vdd} {10u+gap+edge} 0 30u 0 {30u+edge} {vdd})

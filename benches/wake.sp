@@ -3,7 +3,7 @@ wake: first good code after release from power-down
 .include cells/nanoamp_core.spice
 .include cells/nanoamp_analog.spice
 
-.param iin_pin_tt=0.734 iref_pin_tt=0.603
+.param iin_pin_tt=0.723 iref_pin_tt=0.600
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)
