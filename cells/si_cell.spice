@@ -28,9 +28,9 @@ XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * dummy switch
-* NMOS half sized on the whole converter at tt, where 0.445 leaves under 0.05 nA a bit. The
-* split of the channel charge follows the bus on the terminal and the real driver edge, so a cell
-* bench with a plain capacitor there gives another size.
+* NMOS half sized on the whole converter at tt, where 0.445 leaves A's and B's samples of the
+* input within 0.05 nA. The split of the channel charge follows what hangs on the terminal and
+* the real driver edge, so a cell bench with a plain capacitor there gives another size.
 XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.445 l=0.15 ad=0.129 as=0.129 pd=1.47 ps=1.47
 XDP g s g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -114,6 +114,22 @@ Clamp switching leaked into C's sample
    0.01 nA with the clamp removed. The clamp is now held enabled (its output devices are off inside
    the window), and the single slice shows 0.3 nA.
 
+Clamp recovery in C's sample
+   A probe of the whole converter at tt with a zero-volt meter on every cell terminal, the clamp,
+   the reference and the park load (509 nA, one frame, read at the end of every clock) showed the
+   held-enabled clamp still sourcing 9.7 nA into bus_sum at the end of bit 0's P4, and up to
+   358 nA in later bits. It carries up to 1.3 uA at the end of every P3 that ends clamped, and its
+   sense nodes recover through the Miller capacitors that sit on bus_sum. C took the recovery
+   into its sample, the residue grew every bit and 509 nA converted to 255. The clamp now hangs on
+   bus_sum through a route switch in P1 to P3 and rests on the park node in P4. In the same probe
+   the clamp current at the end of P4 fell to 0.001 nA and C's sample matched A + B - Iref within
+   0.003 nA.
+
+Clamp return
+   A clamp that leaves bus_sum must not come back with a kick, or the comparator decides on the
+   clamp's transient. The clamp returns in P1, when bus_sum is on the park node as well, so it
+   comes back at rest and at the bus voltage. P3 starts with no clamp switching at all.
+
 Power-down input path below vss
    Two pfet diodes in series need about 2.2 V at 256 nA, because the pfet threshold is near 1 V,
    so the pin fell to -0.39 V. One diode holds it at 0.80 V at tt against 0.72 V in operation
@@ -135,6 +151,37 @@ Input path in power-down
    the potentiostat keeps drawing current out of iin. In power-down vbnc now goes low, which cuts
    every memory, and two PMOS diodes in the dummy load supply the pin from vdd.
 
+Memory cascode near triode
+   With the clamp off bus_sum in P4 the probe still converted 509 nA to 253. A and B sample at
+   0.69 V and drive C at 0.80 V, and C samples at 0.80 V and drives A and B at 0.69 V. The memory
+   cascode on vbnc had only 0.15 V of Vds at 0.69 V, so every held cell lost 0.1 to 0.3 nA each
+   time it drove the other bus, about 0.75 nA a bit at 2R = 1 uA (scratch probe, tt). A booster
+   now holds the memory's drain at its own Vgs. A scratch deck with the gate held and the terminal
+   swept moves the output by 0.03 nA from 0.69 V to 0.82 V at tt, and that is the J side. In the
+   converter the cells now lose 0.2 nA a bit at 2R = 1 uA and 0.09 nA at 2R = 13 nA.
+
+Booster on the filtered J line
+   The first booster load hung on vbp. A scratch transfer deck moved vbp by 0.7 mV when the
+   boosters' outputs swung, and J shifted by 6.6 nA for the 18 us that the filter takes. The
+   loads now hang on vbp_aux, the unfiltered line that also feeds the clamp's replicas.
+
+Dummy switch sized on a cell bench
+   A cell bench with a plain 0.3 pF capacitor on the terminal put the dummy's null at 0.46 um.
+   In the converter the terminal sits behind a route switch on the 5 pF pin or on a bus, and the
+   channel charge splits differently, so 0.46 um left A's and B's samples of 509 nA 0.1 nA low.
+   The dummy is sized on the whole converter at tt (0.445 um, within 0.05 nA). The error of the
+   later bits hardly moves between the two sizes (scratch probe, tt).
+
+Stale pin return voltages
+   The benches returned iin's 100 MOhm to 0.734 V, but the pin sits at 0.723 V with 256 nA, and
+   iref's to 0.603 V against 0.600 V (scratch probe, tt). The first put 0.11 nA into the input.
+   Both now follow the pins.
+
+First frame after wake
+   The filtered vbp is still settling when the first frame starts, 25 us after its bypass opens,
+   and the first conversion after wake lands about 0.1 nA lower than later ones (scratch probe,
+   tt, three frames of 509 nA). It is well inside the 2 LSB of the wake rows.
+
 Open failures
 -------------
 
@@ -144,9 +191,3 @@ Routing switches at 1.6 V and -40 C
    on at 1.6 V, so outputs do not settle: doubling reads 955 nA at ss_cold and 18 nA at sf_cold,
    and ss_cold converts every input to 0 or 128 (sign-off run). lvt devices with a longer channel,
    sized against the ff_hot leakage, are the next step.
-
-Codes at tt one LSB off
-   The whole converter gives 170, 1 and 255 for 341, 3 and 509 nA at tt (sign-off run). Doubling
-   on one slice shows +0.3 nA, and with six slices on one bias +1.96 nA, so each bit adds a few
-   tenths of a nanoamp to a nanoamp at the bus. 509 nA sits 1 nA from its transition, and that
-   is enough to cross it. The source of the remaining offset has not been found.

@@ -68,9 +68,9 @@ test that covers the case, and says so where the cover is not built yet.
    * - 8
      - At ff_hot bus_sum rails in P3, so the held cells' off switches see about 1 V and leak.
      - high
-     - bus_clamp holds bus_sum inside the terminal window (it stays enabled, since switching it
-       disturbed C's samples), and the hold bench holds the
-       terminal at both window edges.
+     - bus_clamp holds bus_sum inside the terminal window in P3 and rests on the park node while
+       C samples (it stays enabled, since switching it disturbed C's samples), and the hold bench
+       holds the terminal at both window edges.
      - hold (held_error at ff_hot and fs_hot); convert at ff_hot
    * - 9
      - At ss_cold a constant-gm J falls to about 1 uA, so a 1024 nA sourcing hold cuts the cell off.
@@ -129,8 +129,8 @@ the design as it now stands.
      - model (not built yet, listed in signoff/pending)
    * - 16
      - In power-down nothing supplies the current that the potentiostat keeps drawing out of iin.
-     - vbnc goes low in power-down, which cuts every memory, and two PMOS diodes in the dummy load
-       supply the pin from vdd and hold it near its active voltage.
+     - vbnc goes low in power-down, which cuts the dummy's memory, and a PMOS diode in the dummy
+       load supplies the pin from vdd and holds it near its active voltage.
      - power (power_down_na and the pin shifts it prints)
    * - 17
      - A's sampling switch closes on the edge that opens C's while both are on bus_sum.
@@ -142,3 +142,61 @@ the design as it now stands.
      - Not built yet. The drawn core gets its own configuration of kind analog with the held and
        doubling rows, and the convert bench will load the extracted core.
      - layout (listed in signoff/pending)
+
+Review of the first landing
+---------------------------
+
+The first whole converter was read again with a zero-volt meter in series with each cell terminal,
+the clamp, the reference and the park load, in a scratch copy of the netlist (509 nA at tt, one
+frame, currents at the end of every clock). Rows L1, L5 and L6 are repaired. L2, L3 and L4 are
+not built yet and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - In bit 0's P4 at 509 nA the clamp, which carried 0.5 to 1.3 uA in P3, still put 9.7 nA
+       into bus_sum while it recovered, C took it into its sample and the code read 255.
+     - high
+     - The clamp rests on the park node while C samples. The same probe reads 0.001 nA from the
+       clamp at the end of P4.
+     - convert (codes_typical, codes_corners); a printed clamp current at the end of every P4 is
+       not built yet
+   * - L2
+     - Inputs whose residue nears either end of the range at some bit were never converted.
+     - high
+     - Not built yet: a transfer sweep of the whole converter at tt and ss_cold.
+     - open
+   * - L3
+     - At ss_cold and sf_cold the standard-Vt route switch barely conducts in the middle of the
+       terminal window.
+     - high
+     - Not built yet.
+     - open; codes_corners, doubling_error and the wake rows stay on signoff/pending
+   * - L4
+     - The hold bench drives the sampling switch with ideal edges and uses fixed window edges.
+     - medium
+     - Not built yet.
+     - open
+   * - L5
+     - A clamp cut off outside P3 drifted while away and returned with a kick, so the comparator
+       decided on the clamp's transient.
+     - high
+     - The clamp returns in P1, when bus_sum is on the park node too, so it comes back at rest
+       and no clamp switch moves at the start of P3.
+     - convert (codes_typical, cmp_unknown_edges)
+   * - L6
+     - The pin's loss through the 100 MOhm source and the held cells' output conductance spent
+       the 1 nA budget at 509 nA before the comparator or the reference had any error.
+     - high
+     - A booster regulates each memory cascode, the dummy switch is sized on the whole converter,
+       and the bench returns the pin to its present tt voltage. The probe now gives 508.51 nA
+       for 509 nA, 340.82 nA for 341 nA and 3.34 nA for 3 nA in a second frame at tt. The pin's
+       own share stays at -0.33 nA and +0.29 nA at the two ends.
+     - convert (codes_typical)
