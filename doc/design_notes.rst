@@ -13,6 +13,14 @@ Routing delay too short at ff_hot
    5.4 ns at ff_hot, right at the 5 ns floor. The capacitors went to 5 um x 5 um, which gives
    7.7 to 9.2 ns at ff_hot and 23 to 29 ns at ss_cold (scratch driver deck).
 
+Cells holding power-up charge in the first frame
+   After a supply ramp the hold capacitors start empty, so every memory is off and each cell
+   sources its whole J into the park node. The park node sat at 0.92 V instead of 0.79 V through
+   the wake wait and bit 0 of the first frame, and the first code for 341 nA read 173 at fs_hot
+   (ramp, sign-off run). During the wake wait every cell now samples the park node, so each
+   enters the first frame holding J. A scratch copy of that ramp deck then reads 170 on the
+   first pulse.
+
 Switched-current cell
 ---------------------
 

@@ -109,7 +109,12 @@ module nanoamp_seq (
                 c[DUMMY_IN] = 1'b1;
             end
 
+            // Every cell samples the park node while the bias settles, so none enters the
+            // first frame holding what its capacitor had at power-up.
             WAKE: begin
+                c[SAMPLE_A] = 1'b1;
+                c[SAMPLE_B] = 1'b1;
+                c[SAMPLE_C] = 1'b1;
                 c[CMP_RESET] = 1'b1;
                 c[DUMMY_IN] = 1'b1;
                 c[A_PARK] = 1'b1;

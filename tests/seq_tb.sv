@@ -53,15 +53,20 @@ module seq_tb;
         return (clock - 8) % 4 + 1;
     endfunction
 
-    // clock edges until the first frame starts, every output known on the way
+    // clock edges until the first frame starts, every output known on the way, and every cell
+    // sampling the park node once the bias is up
     task automatic check_wake(input string what);
         int edges;
         edges = 0;
-        while (!ctl[SAMPLE_A]) begin
+        while (!ctl[A_IN]) begin
             @(posedge clk);
             #100;
             edges++;
             check(!$isunknown({ctl, code, valid}), {"outputs known during ", what});
+            if (!ctl[BIAS_DOWN] && !ctl[A_IN])
+                check(ctl[SAMPLE_A] && ctl[SAMPLE_B] && ctl[SAMPLE_C]
+                      && ctl[A_PARK] && ctl[B_PARK] && ctl[C_PARK] && ctl[SUM_PARK],
+                      {"every cell samples the park node during ", what});
         end
         check(edges == 27, $sformatf("first frame %0d edges after %s, expected 27", edges, what));
     endtask

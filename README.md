@@ -13,11 +13,11 @@ each 1 decision, so there is no current DAC.
 ```
  iin ─┬─[a_in]─┐   bus_x ─┬─[a_x]─ A ─[a_sum]─┐
       ├─[b_in]─┼──────────┼─[b_x]─ B ─[b_sum]─┤ bus_sum ─[cmp_in]─ comparator ─► cmp
-      └─[dm]── dummy      └─[c_x]─ C ─[c_sum]─┤    ├─ bus_clamp
+      └─[dm]── dummy      └─[c_x]─ C ─[c_sum]─┤    ├─[clamp_on]─ bus_clamp (P1 to P3, else on park)
                                               │    └─[sum_park]─ park load (P1, P2)
  iref ─► ref_sink (1:1, 512 nA) ─[ref_on]─────┘ (else [ref_dump])
  iref ─► J mirror (J = 3 x iref) ─► cells, dummy, park load
- bias_gen (constant-gm, start-up, pd) ─► cascode, clamp and comparator biases
+ bias_gen (constant-gm, start-up, pd) ─► cascode, booster, clamp and comparator biases
  sequencer (d_cosim) ─► switch drivers ─► every switch above; code, valid
 ```
 
@@ -25,6 +25,11 @@ A conversion takes 36 clocks. Cells A and B each sample the input for three cloc
 compares 2R with the reference on bus_sum (P3), lets C sample 2R less the reference when the bit is
 1 (P4), and copies C's current back into A and B through bus_x (P1, P2). The sequencer registers
 each decision at the edge that ends P3 and loads the code at the end of the frame.
+
+Only A, B, the reference and C are on bus_sum while C samples. The clamp that limits the bus in P3
+rests on the park node in P4 and returns with bus_sum's own park in P1. Each cell's memory cascode
+is regulated by a one-transistor booster, so a held cell delivers the same current at whatever
+terminal voltage the next cell samples at.
 
 ## Results
 
