@@ -196,7 +196,7 @@ not built yet and stay open.
        the 1 nA budget at 509 nA before the comparator or the reference had any error.
      - high
      - A booster regulates each memory cascode, the dummy switch is sized on the whole converter,
-       and the bench returns the pin to its present tt voltage. The probe now gives 508.51 nA
-       for 509 nA, 340.82 nA for 341 nA and 3.34 nA for 3 nA in a second frame at tt. The pin's
-       own share stays at -0.33 nA and +0.29 nA at the two ends.
+       and the bench returns the pin to its present tt voltage. The probe now gives 508.5 nA
+       for 509 nA, 340.8 nA for 341 nA and 3.3 nA for 3 nA in a second frame at tt (pin
+       returned to 0.722 V). The pin's own share stays at -0.33 nA and +0.29 nA at the two ends.
      - convert (codes_typical)

@@ -40,20 +40,26 @@ d_cosim, and power-down current leaves out the input current.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| codes (LSB from ideal, worst of 341, 3, 509 nA) | 0 at tt, 2 elsewhere | 1 (170, 1, 255) | 126 | 1 | 1 | 0 |
-| held_error_na | 1 | 0.565 | 0.649 | 0.707 | 0.916 | 0.814 |
-| doubling_error_na | 3 | 1.96 | 955 | 0.86 | 18.4 | 0.73 |
-| phase_margin_deg (sampling loop) | at least 45 | 89.7 | 82.8 | 89.8 | 89.7 | 89.0 |
+| codes (LSB from ideal, worst of 341, 3, 509 nA) | 0 at tt, 2 elsewhere | 0 (170, 1, 254) | 1 (169, 1, 253) | 1 (170, 1, 253) | 0 | 0 |
+| held_error_na | 1 | 0.144 | 0.282 | 0.125 | 0.453 | 0.354 |
+| doubling_error_na | 3 | 1.86 | 955 | 0.31 | 17.5 | 0.47 |
+| phase_margin_deg (sampling loop) | at least 45 | 88.6 | 82.6 | 87.4 | 88.2 | 87.5 |
 | settle_us (bias start-up) | 50 | 14.4 | 21.2 | 9.3 | 23.5 | 18.7 |
-| wake_us after power-down | 200 | 156 | no good code | 156 | 156 | 156 |
-| wake_us after a 100 us supply ramp | 200 | 156 | no good code | 156 | 156 | 156 |
-| active_uw at 256 nA | 70 | 38.5 | | | | |
-| power_down_na | 100 | 5.2 | | | | |
+| wake_us after power-down | 200 | 156 | 156 | 156 | 156 | 156 |
+| wake_us after a 100 us supply ramp | 200 | 156 | 156 | 156 | 156 | 156 |
+| active_uw at 256 nA | 70 | 39.2 | | | | |
+| power_down_na | 100 | 5.4 | | | | |
 
 The sequencer's reset test in Icarus finds no unknown output. The real-number model, the
-sequencer's flow and the drawn core are not built yet, so their rows are open. At ss_cold and
-sf_cold the standard-Vt routing switches barely conduct in the middle of the terminal window at
-1.6 V and -40 C, which is the cause of every cold-corner miss above.
+sequencer's flow and the drawn core are not built yet, so their rows are open. The doubling bench
+misses at ss_cold and sf_cold, where the standard-Vt routing switches barely conduct in the middle
+of the terminal window at 1.6 V and -40 C. The whole converter still converts within 1 LSB there.
+
+At tt a scratch copy of the converter with a zero-volt meter on every cell terminal puts the
+effective input at 508.5, 340.8 and 3.3 nA for 509, 341 and 3 nA (second frame after wake, the
+pin returned to 0.722 V, 1 mV below the benches' value). The largest single term is the pin,
+whose 100 MOhm source loses 0.33 nA at 509 nA and gains 0.29 nA at 3 nA against its return at
+the pin's voltage with 256 nA.
 
 ## Getting started
 
