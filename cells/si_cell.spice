@@ -8,7 +8,7 @@ XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * memory and regulated cascode
-* Wide lvt memory keeps its saturation voltage near 0.45 V at 2.56 uA
+* Wide lvt memory, about 0.35 V of saturation voltage at 2.56 uA and tt
 XM x g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * Wide cascode runs near weak inversion and needs little headroom
 XMC t nc x vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
