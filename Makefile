@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench test signoff lock clean
+.PHONY: all cosim lint convert bench transfer test signoff lock clean
 
 all: cosim
 
@@ -24,6 +24,13 @@ lint:
 # main job: the three test currents at typical
 convert: cosim
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# fifteen conversions at tt and ss_cold, about 45 minutes each, kept out of CI
+transfer: cosim
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/signoff/transfer_tt & tt=$$!; \
+	$(SIGNOFF) sim $(CONFIG) transfer --corner ss_cold --out build/signoff/transfer_ss_cold & ss=$$!; \
+	wait $$tt; tt_status=$$?; wait $$ss; ss_status=$$?; \
+	test $$tt_status -eq 0 && test $$ss_status -eq 0
 
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold

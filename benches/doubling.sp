@@ -3,7 +3,7 @@ doubling: C's held current copied into A and B and summed on bus_sum, comparator
 
 * one converter slice: the core, its routing, park load, clamp and next-stage load
 .subckt doubling_slice src meter vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd
-+ sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off
++ sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off
 XCORE term_a term_b term_c sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off
 + cmp_node cmp_reset_on cmp_reset_off cmp vbp vbpc vbp_aux vbn_cmp vbp_cmp vdd 0 nanoamp_core
 XS_c_src term_c src c_src_on c_src_off vdd 0 route_switch
@@ -20,7 +20,10 @@ XS_c_park term_c park c_park_on c_park_off vdd 0 route_switch
 XS_sum_park bus_sum park sum_park_on sum_park_off vdd 0 route_switch
 XS_cmp_in bus_sum cmp_node cmp_in_on cmp_in_off vdd 0 route_switch
 XPARK park vbp vbpc vbnc vdd 0 park_load
-XCLAMP bus_sum vdd 0 vbp_aux vdd 0 bus_clamp
+* As in the converter, the clamp rests on the park node while the output is taken
+XS_clamp_sum clamp_node bus_sum clamp_on_on clamp_on_off vdd 0 route_switch
+XS_clamp_park clamp_node park clamp_on_off clamp_on_on vdd 0 route_switch
+XCLAMP clamp_node vdd 0 vbp_aux vdd 0 bus_clamp
 XLOAD_P cmp_seen cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLOAD_N cmp_seen cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 * wire load estimates
@@ -60,6 +63,7 @@ V_sum_park sum_park 0 pwl(0u {vdd} 57.5u {vdd} 57.505u 0)
 V_cmp_in cmp_in 0 pwl(0u 0 55u 0 55.005u {vdd} 60u {vdd} 60.005u 0)
 V_cmp_reset cmp_reset 0 pwl(0u {vdd} 57.5u {vdd} 57.505u 0 60u 0 60.005u {vdd} 62.5u {vdd} 62.505u 0)
 V_ref_dump ref_dump 0 pwl(0u {vdd} 62.5u {vdd} 62.505u 0)
+V_clamp_on clamp_on 0 pwl(0u {vdd} 60u {vdd} 60.005u 0 62.5u 0 62.505u {vdd})
 XD_sample_a sample_a sample_a_on sample_a_off vdd 0 sample_driver
 XD_sample_b sample_b sample_b_on sample_b_off vdd 0 sample_driver
 XD_sample_c sample_c sample_c_on sample_c_off vdd 0 sample_driver
@@ -79,6 +83,7 @@ XD_sum_park sum_park sum_park_on sum_park_off vdd 0 switch_driver
 XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd 0 switch_driver
 XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd 0 switch_driver
+XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd 0 switch_driver
 
 .param iref_pin_tt=0.600 sum_pin_tt=0.78
 * input currents into C, 100 MOhm and 1 pF returned near the terminal voltage; output into a park load
@@ -91,7 +96,7 @@ XSD2 src2 spare2 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE2 spare2 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT2 meter2 load2 0
 XRECV2 load2 vbp vbpc vbnc vdd 0 park_load
-XSLICE2 into2 meter2 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE2 into2 meter2 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 I8 0 src8 8n
 R8 src8 ret8 100meg
 VRET8 ret8 0 {sum_pin_tt}
@@ -101,7 +106,7 @@ XSD8 src8 spare8 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE8 spare8 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT8 meter8 load8 0
 XRECV8 load8 vbp vbpc vbnc vdd 0 park_load
-XSLICE8 into8 meter8 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE8 into8 meter8 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 I32 0 src32 32n
 R32 src32 ret32 100meg
 VRET32 ret32 0 {sum_pin_tt}
@@ -111,7 +116,7 @@ XSD32 src32 spare32 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE32 spare32 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT32 meter32 load32 0
 XRECV32 load32 vbp vbpc vbnc vdd 0 park_load
-XSLICE32 into32 meter32 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE32 into32 meter32 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 I128 0 src128 128n
 R128 src128 ret128 100meg
 VRET128 ret128 0 {sum_pin_tt}
@@ -121,7 +126,7 @@ XSD128 src128 spare128 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE128 spare128 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT128 meter128 load128 0
 XRECV128 load128 vbp vbpc vbnc vdd 0 park_load
-XSLICE128 into128 meter128 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE128 into128 meter128 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 I256 0 src256 256n
 R256 src256 ret256 100meg
 VRET256 ret256 0 {sum_pin_tt}
@@ -131,7 +136,7 @@ XSD256 src256 spare256 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE256 spare256 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT256 meter256 load256 0
 XRECV256 load256 vbp vbpc vbnc vdd 0 park_load
-XSLICE256 into256 meter256 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE256 into256 meter256 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 I512 0 src512 512n
 R512 src512 ret512 100meg
 VRET512 ret512 0 {sum_pin_tt}
@@ -141,7 +146,7 @@ XSD512 src512 spare512 src_dummy_on src_dummy_off vdd 0 route_switch
 XSPARE512 spare512 vbp vbpc vbnc vdd vdd 0 dummy_load
 VOUT512 meter512 load512 0
 XRECV512 load512 vbp vbpc vbnc vdd 0 park_load
-XSLICE512 into512 meter512 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off doubling_slice
+XSLICE512 into512 meter512 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 
 .tran 10n 63u
 .save i(VIN2) i(VOUT2) i(VIN8) i(VOUT8) i(VIN32) i(VOUT32) i(VIN128) i(VOUT128) i(VIN256) i(VOUT256) i(VIN512) i(VOUT512)

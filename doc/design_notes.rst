@@ -190,6 +190,18 @@ First frame after wake
    and the first conversion after wake lands about 0.1 nA lower than later ones (scratch probe,
    tt, three frames of 509 nA). It is well inside the 2 LSB of the wake rows.
 
+Decision edges read in the wake wait
+   The convert bench placed its frames from the first rise of sample_a. Since the cells sample
+   the park node through the wake wait, sample_a rises 24 clocks before the first frame, so
+   cmp_unknown_edges was read 60 us early in every frame from that change on. Frames are now
+   placed from the clock edge that raises the first valid. The same run (tt) reads 0 unknown
+   edges.
+
+Clamp on the bus in the doubling bench's output phase
+   The doubling bench kept its clamp on bus_sum through the phase in which the output is read,
+   which the converter no longer does. With the clamp parked there as in the converter the bench
+   reads 0.135 nA at tt, against 1.86 nA before.
+
 Open failures
 -------------
 
