@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench transfer test signoff lock clean
+.PHONY: all cosim lint convert bench transfer crossings test signoff lock clean
 
 all: cosim
 
@@ -31,6 +31,18 @@ transfer: cosim
 	$(SIGNOFF) sim $(CONFIG) transfer --corner ss_cold --out build/signoff/transfer_ss_cold & ss=$$!; \
 	wait $$tt; tt_status=$$?; wait $$ss; ss_status=$$?; \
 	test $$tt_status -eq 0 && test $$ss_status -eq 0
+
+# each block's short benches once at the crossings in benches/crossings.toml, kept out of CI
+CROSSINGS := ff_1v6_hot ss_2v0_cold ss_rc_low ff_rc_high
+CROSSING_BENCHES := loop hold doubling bias_start switch comparator ref_sink
+crossings: cosim
+	mkdir -p build/signoff
+	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo $$corner $$bench; done; done | \
+	xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim build/crossings.toml $$1 --corner $$0 \
+		--out build/signoff/crossing_$$0_$$1 > build/signoff/crossing_$$0_$$1.log 2>&1; \
+		status=$$?; tail -n 4 build/signoff/crossing_$$0_$$1.log; exit $$status'
 
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold

@@ -19,11 +19,11 @@ IIN iin 0 pwl(0 341n 116.25u 341n 116.35u 3n 206.25u 3n 206.35u 509n)
 
 * device currents on bus_sum, read from each switch's drain current and the sign of its vds
 .save v(xdut.term_a) v(xdut.term_b) v(xdut.term_c)
-.save @m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8[vds]
-.save @m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8[vds]
-.save @m.xdut.xs_clamp_sum.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs_clamp_sum.xmp.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]
+.save @m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]
+.save @m.xdut.xs_clamp_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xs_clamp_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xref.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xref.xon.msky130_fd_pr__nfet_01v8_lvt[vds]
 
 .control
@@ -109,11 +109,11 @@ end
 * currents leaving each terminal into bus_sum, and the reference's sink current
 * BSIM4 reports id as a magnitude. An NMOS's vds is vd - vs, a PMOS's is vs - vd.
 define sign(x) x/(abs(x) + 1e-15)
-let ia = sign(@m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8[vds])*@m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8[id] - sign(@m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8[vds])*@m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8[id]
-let ib = sign(@m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8[vds])*@m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8[id] - sign(@m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8[vds])*@m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8[id]
+let ia = sign(@m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[vds])*@m.xdut.xs_a_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] - sign(@m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[vds])*@m.xdut.xs_a_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib = sign(@m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[vds])*@m.xdut.xs_b_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] - sign(@m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[vds])*@m.xdut.xs_b_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 let iref_sink = sign(@m.xdut.xref.xon.msky130_fd_pr__nfet_01v8_lvt[vds])*@m.xdut.xref.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 * the clamp switch is off through P4, so its two magnitudes bound what reaches bus_sum
-let iclamp = @m.xdut.xs_clamp_sum.xmn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xs_clamp_sum.xmp.msky130_fd_pr__pfet_01v8[id]
+let iclamp = @m.xdut.xs_clamp_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xs_clamp_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 let inet = ia + ib - iref_sink
 
 * inputs of the three frames
