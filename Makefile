@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench test signoff lock clean
+.PHONY: all cosim lint convert bench switch test signoff lock clean
 
 all: cosim
 
@@ -30,6 +30,13 @@ BENCH ?= hold
 CORNER ?= tt
 bench: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# route switch on-resistance and off-current at every corner
+SWITCH_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+switch:
+	@for corner in $(SWITCH_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out build/signoff/switch_$$corner || exit 1; \
+	done
 
 # the project's tests, then the whole sign-off, timed, then what is still open
 test: cosim lint

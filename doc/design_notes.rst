@@ -190,12 +190,30 @@ First frame after wake
    and the first conversion after wake lands about 0.1 nA lower than later ones (scratch probe,
    tt, three frames of 509 nA). It is well inside the 2 LSB of the wake rows.
 
+Routing switches
+----------------
+
+Routing switches at 1.6 V and -40 C
+   The first route_switch paired a standard-Vt nfet (w=0.42) with a standard-Vt pfet (w=0.84) to
+   keep the off-current low at ff_hot. At 1.6 V and -40 C neither device is on in the middle of
+   the terminal window, and one fully-on switch measured 4.4 MOhm at 0.82 V at ss_cold against
+   29 kOhm at worst at tt (switch). Outputs did not settle, so doubling read 955 nA at ss_cold and
+   18 nA at sf_cold, and ss_cold converted every input to 0 or 128 (sign-off run). The switch is
+   now an lvt pair, an nfet of w=0.84 l=0.15 and a pfet of w=1.26 l=0.35. Its worst on-resistance
+   over the window is 27 kOhm at ss_cold and 15 kOhm at sf_cold, and its off-current into a held
+   terminal stays at or below 10 pA at fs_hot and 5 pA at ff_hot (switch). A pfet at l=0.5 leaks
+   only 2 pA at fs_hot, but even at w=1.68 it left 49 kOhm at ss_cold (scratch sweep). With the
+   lvt pair, convert gives 170, 1 and 254 at both tt and ss_cold.
+
 Open failures
 -------------
 
-Routing switches at 1.6 V and -40 C
-   The route_switch pairs a standard-Vt nfet with a standard-Vt pfet to keep off-current low at
-   ff_hot. At ss_cold and sf_cold the terminals sit at 0.6 to 0.9 V, where neither device is
-   on at 1.6 V, so outputs do not settle: doubling reads 955 nA at ss_cold and 18 nA at sf_cold,
-   and ss_cold converts every input to 0 or 128 (sign-off run). lvt devices with a longer channel,
-   sized against the ff_hot leakage, are the next step.
+Doubling bench clamp at ss_cold
+   The doubling bench's slice keeps the bus clamp on bus_sum through its output phase. In the
+   compare phase before it the clamp sinks all of A's and B's current (1.02 uA at 512 nA), and at
+   ss_cold it is still recovering when the output is read, so the bench reads 52.2 nA at ss_cold
+   with the lvt route switch. A scratch copy with zero-volt meters showed A and B delivering
+   1022.6 nA for 511.5 nA in, while the clamp added 50 to 54 nA to the output through the whole
+   measurement window. In a second scratch copy the clamp moves to the park node through a pair
+   of route switches when the output phase starts, as it does in the converter. Its worst
+   doubling error is then 0.25 nA at ss_cold, and sf_cold falls from 2.79 nA to 0.35 nA.
