@@ -198,12 +198,20 @@ Routing switches at 1.6 V and -40 C
    keep the off-current low at ff_hot. At 1.6 V and -40 C neither device is on in the middle of
    the terminal window, and one fully-on switch measured 4.4 MOhm at 0.82 V at ss_cold against
    29 kOhm at worst at tt (switch). Outputs did not settle, so doubling read 955 nA at ss_cold and
-   18 nA at sf_cold, and ss_cold converted every input to 0 or 128 (sign-off run). The switch is
-   now an lvt pair, an nfet of w=0.84 l=0.15 and a pfet of w=1.26 l=0.35. Its worst on-resistance
-   over the window is 27 kOhm at ss_cold and 15 kOhm at sf_cold, and its off-current into a held
-   terminal stays at or below 10 pA at fs_hot and 5 pA at ff_hot (switch). A pfet at l=0.5 leaks
-   only 2 pA at fs_hot, but even at w=1.68 it left 49 kOhm at ss_cold (scratch sweep). With the
-   lvt pair, convert gives 170, 1 and 254 at both tt and ss_cold.
+   17.5 nA at sf_cold (sign-off run).
+
+   The switch is now an lvt pair, an nfet of w=0.84 l=0.15 and a pfet of w=1.26 l=0.35. Its worst
+   on-resistance over the window is 27 kOhm at ss_cold and 15 kOhm at sf_cold, and its off-current
+   into a held terminal stays at or below 10 pA at fs_hot and 5 pA at ff_hot (switch). A pfet at
+   l=0.5 leaks only 2 pA at fs_hot, but even at w=1.68 it left 49 kOhm at ss_cold (scratch sweep).
+   When the pair opens it puts at most 0.6 fC onto a 0.3 pF terminal, three to five times the old
+   pair's charge but still only 2 mV there (scratch deck with the real switch_driver edges, 0.65
+   to 1.1 V, tt, ss_cold and ff_hot).
+
+   With the lvt pair, convert gives 170, 1 and 254 at tt, ss_cold, sf_cold and fs_hot, and 253 for
+   509 nA at ff_hot as before. The loop bench's phase margin at ss_cold fell from 82.6 to 65.0
+   degrees in its 1024 nA sinking case. Its 0.3 pF load sat behind 0.2 V across the old switch
+   there and now sits 24 mV from the terminal, so the loop sees it (scratch copy of the loop deck).
 
 Open failures
 -------------

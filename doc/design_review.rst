@@ -148,7 +148,7 @@ Review of the first landing
 
 The first whole converter was read again with a zero-volt meter in series with each cell terminal,
 the clamp, the reference and the park load, in a scratch copy of the netlist (509 nA at tt, one
-frame, currents at the end of every clock). Rows L1, L5 and L6 are repaired. L2, L3 and L4 are
+frame, currents at the end of every clock). Rows L1, L3, L5 and L6 are repaired. L2 and L4 are
 not built yet and stay open.
 
 .. list-table::
@@ -177,8 +177,10 @@ not built yet and stay open.
      - At ss_cold and sf_cold the standard-Vt route switch barely conducts in the middle of the
        terminal window.
      - high
-     - Not built yet.
-     - open; codes_corners, doubling_error and the wake rows stay on signoff/pending
+     - Both devices are lvt (nfet w=0.84 l=0.15, pfet w=1.26 l=0.35). One switch is at most
+       27 kOhm over the window at ss_cold and leaks at most 10 pA at fs_hot.
+     - switch (make switch, every corner); convert at every corner; doubling, whose ss_cold
+       figure still carries the clamp that its slice holds on bus_sum
    * - L4
      - The hold bench drives the sampling switch with ideal edges and uses fixed window edges.
      - medium
