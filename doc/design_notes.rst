@@ -198,16 +198,34 @@ Decision edges read in the wake wait
    edges.
 
 Clamp on the bus in the doubling bench's output phase
-   The doubling bench kept its clamp on bus_sum through the phase in which the output is read,
-   which the converter no longer does. With the clamp parked there as in the converter the bench
-   reads 0.135 nA at tt, against 1.86 nA before.
+   The doubling bench's slice kept the bus clamp on bus_sum through its output phase, which the
+   converter no longer does. In the compare phase before it the clamp sinks all of A's and B's
+   current (1.02 uA at 512 nA), and at ss_cold it was still recovering when the output was read.
+   A scratch copy with zero-volt meters showed A and B delivering 1022.6 nA for 511.5 nA in while
+   the clamp added 50 to 54 nA to the output, and the bench read 52.2 nA at ss_cold with the lvt
+   route switch. The slice now moves its clamp to the park node for the output phase through a
+   pair of route switches, as the converter does. The bench then reads 0.135 nA at tt and
+   0.238 nA at ss_cold.
 
-Open failures
--------------
+Routing switches
+----------------
 
 Routing switches at 1.6 V and -40 C
-   The route_switch pairs a standard-Vt nfet with a standard-Vt pfet to keep off-current low at
-   ff_hot. At ss_cold and sf_cold the terminals sit at 0.6 to 0.9 V, where neither device is
-   on at 1.6 V, so outputs do not settle: doubling reads 955 nA at ss_cold and 18 nA at sf_cold,
-   and ss_cold converts every input to 0 or 128 (sign-off run). lvt devices with a longer channel,
-   sized against the ff_hot leakage, are the next step.
+   The first route_switch paired a standard-Vt nfet (w=0.42) with a standard-Vt pfet (w=0.84) to
+   keep the off-current low at ff_hot. At 1.6 V and -40 C neither device is on in the middle of
+   the terminal window, and one fully-on switch measured 4.4 MOhm at 0.82 V at ss_cold against
+   29 kOhm at worst at tt (switch). Outputs did not settle, so doubling read 955 nA at ss_cold and
+   17.5 nA at sf_cold (sign-off run).
+
+   The switch is now an lvt pair, an nfet of w=0.84 l=0.15 and a pfet of w=1.26 l=0.35. Its worst
+   on-resistance over the window is 27 kOhm at ss_cold and 15 kOhm at sf_cold, and its off-current
+   into a held terminal stays at or below 10 pA at fs_hot and 5 pA at ff_hot (switch). A pfet at
+   l=0.5 leaks only 2 pA at fs_hot, but even at w=1.68 it left 49 kOhm at ss_cold (scratch sweep).
+   When the pair opens it puts at most 0.6 fC onto a 0.3 pF terminal, three to five times the old
+   pair's charge but still only 2 mV there (scratch deck with the real switch_driver edges, 0.65
+   to 1.1 V, tt, ss_cold and ff_hot).
+
+   With the lvt pair, convert gives 170, 1 and 254 at tt, ss_cold, sf_cold and fs_hot, and 253 for
+   509 nA at ff_hot as before. The loop bench's phase margin at ss_cold fell from 82.6 to 65.0
+   degrees in its 1024 nA sinking case. Its 0.3 pF load sat behind 0.2 V across the old switch
+   there and now sits 24 mV from the terminal, so the loop sees it (scratch copy of the loop deck).
