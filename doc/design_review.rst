@@ -179,8 +179,9 @@ not built yet and stay open.
      - high
      - Both devices are lvt (nfet w=0.84 l=0.15, pfet w=1.26 l=0.35). One switch is at most
        27 kOhm over the window at ss_cold and leaks at most 10 pA at fs_hot.
-     - switch (make switch, every corner); convert at every corner; doubling, whose ss_cold
-       figure still carries the clamp that its slice holds on bus_sum
+     - switch (make switch, every corner); convert at every corner; wake and ramp at ss_cold
+       and sf_cold; doubling, whose ss_cold figure still carries the clamp that its slice holds
+       on bus_sum
    * - L4
      - The hold bench drives the sampling switch with ideal edges and uses fixed window edges.
      - medium
