@@ -1,0 +1,410 @@
+# nanoamp_core layout: cells A, B, C and the comparator, drawn with the PDK's own device generators
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+load nanoamp_core
+
+
+# Drawing helpers
+proc on_grid {value} { expr {round($value / 0.005) * 0.005} }
+proc um {value} { format "%.3fum" [on_grid $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+set m2_shapes {}
+set m1_shapes {}
+proc keep_m2 {net x1 y1 x2 y2} { lappend ::m2_shapes [list $net $x1 $y1 $x2 $y2] }
+proc keep_m1 {net x1 y1 x2 y2} { lappend ::m1_shapes [list $net $x1 $y1 $x2 $y2] }
+
+# via1 pads are 0.26 x 0.32, long side along the given axis
+proc via1 {net x y {axis y}} {
+    if {$axis eq "y"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    keep_m1 $net [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    keep_m2 $net [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc m2_wire {net x y1 y2} {
+    set low [expr {min($y1, $y2) - 0.16}]
+    set high [expr {max($y1, $y2) + 0.16}]
+    rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    keep_m2 $net [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+}
+
+# Channels of metal1 tracks
+set pitch 0.7
+set channel_base(ch0) 0.0
+set channel_base(ch1) 16.5
+set channel_base(ch2) 36.3
+set row_y(n) 10.0
+set row_y(p) 30.25
+
+proc track_y {channel index} { expr {$::channel_base($channel) + $index * $::pitch} }
+
+proc track_of {channel net} {
+    if {![info exists ::track($channel,$net)]} { error "no $channel track for $net" }
+    return $::track($channel,$net)
+}
+
+proc touch_track {channel net x} {
+    set key $channel,$net
+    if {[info exists ::extent($key)]} {
+        lassign $::extent($key) low high
+        set ::extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set ::extent($key) [list $x $x]
+    }
+}
+
+proc draw_tracks {} {
+    foreach key [lsort [array names ::extent]] {
+        lassign [split $key ,] channel net
+        lassign $::extent($key) low high
+        set y [track_y $channel [track_of $channel $net]]
+        rect metal1 [expr {$low - 0.25}] [expr {$y - 0.16}] [expr {$high + 0.25}] [expr {$y + 0.16}]
+        keep_m1 $net [expr {$low - 0.25}] [expr {$y - 0.16}] [expr {$high + 0.25}] [expr {$y + 0.16}]
+    }
+}
+
+# Devices
+# The generators centre each device with gates contacted top and bottom. The ring centre
+# line sits 0.57 um outside the outer diffusion contact and 0.785 um (NMOS) or 0.83 um (PMOS)
+# outside the channel edge, which is what the offsets below encode.
+proc half {width} { expr {ceil($width / 2.0 / 0.005 - 1e-6) * 0.005} }
+
+proc device {name model w l nf cx cy} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 topc 1 botc 1
+    select cell $name
+    set definition [instance list celldef $name]
+    delete
+    set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+
+    set excess [expr {2 * [half $w] - $w}]
+    if {$excess > 0.001} { set ::trim($definition) [list $w $l $excess] }
+
+    box 0 0 0 0
+    getcell $definition child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    set ::dev($name) [list $kind $w $l $nf $cx $cy]
+}
+
+proc ring_size {kind w l nf} {
+    set hw [expr {$nf / 2.0 * ($l + 0.29) + 0.57}]
+    set hh [expr {[half $w] + ($kind eq "p" ? 0.83 : 0.785)}]
+    list $hw $hh
+}
+
+proc strip_x {name k} {
+    lassign $::dev($name) kind w l nf cx cy
+    expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}
+}
+
+# Place a row left to right; an entry {at X} jumps to an absolute x
+set ring_gap 0.6
+proc place_row {kind x entries} {
+    set edge $x
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "at"} { set edge [lindex $entry 1]; continue }
+        lassign $entry name model w l nf strips gate
+        lassign [ring_size $kind $w $l $nf] hw hh
+        set cx [expr {$edge + $hw}]
+        device $name $model $w $l $nf $cx $::row_y($kind)
+        set ::wiring($name) [list $strips $gate]
+        set edge [expr {$cx + $hw + $::ring_gap}]
+    }
+    return $edge
+}
+
+# Strips go up to the channel above the row, gates down to the channel below. A ring tie
+# sits at the top left corner of each ring, clear of every strip's stub.
+proc wire_device {name} {
+    lassign $::dev($name) kind w l nf cx cy
+    lassign $::wiring($name) strips gate
+    set above [expr {$kind eq "n" ? "ch1" : "ch2"}]
+    set below [expr {$kind eq "n" ? "ch0" : "ch1"}]
+    set tie_net [expr {$kind eq "n" ? "vss" : "vdd"}]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        set x [strip_x $name $k]
+        set top [track_y $above [track_of $above $net]]
+        via1 $net $x $cy y
+        m2_wire $net $x $cy $top
+        via1 $net $x $top y
+        touch_track $above $net $x
+    }
+
+    # A short gate's unused top contact is too small on metal1 by itself
+    set pad_offset [expr {$kind eq "p" ? 0.32 : 0.275}]
+    if {$l < 0.3} {
+        set pad_y [expr {$cy + [half $w] + $pad_offset}]
+        rect metal1 [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
+        keep_m1 $gate [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
+    }
+
+    set gate_y [expr {$cy - [half $w] - $pad_offset}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$cx + ($k - ($nf - 1) / 2.0) * ($l + 0.29)}]
+        set bottom [track_y $below [track_of $below $gate]]
+        via1 $gate $x $gate_y x
+        m2_wire $gate $x $gate_y $bottom
+        via1 $gate $x $bottom y
+        touch_track $below $gate $x
+    }
+
+    lassign [ring_size $kind $w $l $nf] hw hh
+    set x [expr {$cx - $hw}]
+    set y [expr {$cy + $hh}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.56}]
+    keep_m1 $tie_net [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.56}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    set top [track_y $above [track_of $above $tie_net]]
+    via1 $tie_net $x [expr {$y + 0.4}] y
+    m2_wire $tie_net $x [expr {$y + 0.4}] $top
+    via1 $tie_net $x $top y
+    touch_track $above $tie_net $x
+}
+
+# Vertical metal3 between channels, with via1 and via2 stacked on each track it joins
+proc trunk {net x tracks {from_y ""} {to_y ""}} {
+    set ys {}
+    foreach channel $tracks {
+        set y [track_y $channel [track_of $channel $net]]
+        lappend ys $y
+        via1 $net $x $y y
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
+        keep_m2 $net [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
+        rect via2 [expr {$x - 0.14}] [expr {$y + 0.26}] [expr {$x + 0.14}] [expr {$y + 0.54}]
+        touch_track $channel $net $x
+    }
+    set low [expr {min([tcl::mathfunc::min {*}$ys] + 0.1, [expr {$from_y eq "" ? 1e9 : $from_y}])}]
+    set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.7, [expr {$to_y eq "" ? -1e9 : $to_y}])}]
+    rect metal3 [expr {$x - 0.22}] $low [expr {$x + 0.22}] $high
+}
+
+# MIM capacitors: metal3 bottom plate, metal4 top plate. The top plate leaves on metal4 past
+# the bottom edge and drops to metal3 through via3 1.5 um below the bottom plate.
+set cap_bottom 46.2
+proc capacitor {name size cx lead_x} {
+    set cy [expr {$::cap_bottom + $size / 2.0 + 0.2}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    select cell $name
+    set definition [instance list celldef $name]
+    delete
+    box 0 0 0 0
+    getcell $definition child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    set via_y [expr {$::cap_bottom - 1.5}]
+    rect metal4 [expr {$lead_x - 0.3}] [expr {$via_y - 0.2}] [expr {$lead_x + 0.3}] [expr {$::cap_bottom + 1.5}]
+    rect metal3 [expr {$lead_x - 0.22}] [expr {$via_y - 0.2}] [expr {$lead_x + 0.22}] [expr {$via_y + 0.2}]
+    rect via3 [expr {$lead_x - 0.16}] [expr {$via_y - 0.16}] [expr {$lead_x + 0.16}] [expr {$via_y + 0.16}]
+    return $via_y
+}
+
+# Track plan
+# ch0 carries the NMOS gates, ch1 the NMOS strips (low tracks) and the PMOS gates (high
+# tracks), ch2 the PMOS strips. Cell tracks repeat in each cell's own span.
+foreach cell {a b c} {
+    array set track [list \
+        ch0,g_$cell 0 ch0,nc_$cell 1 ch0,x_$cell 2 ch0,sample_$cell 3 ch0,sample_${cell}_n 4 \
+        ch1,x_$cell 1 ch1,term_$cell 2 ch1,nc_$cell 3 ch1,g_$cell 4 \
+        ch1,sample_$cell 8 ch1,sample_${cell}_n 9 \
+        ch2,term_$cell 1 ch2,nc_$cell 2 ch2,g_$cell 3]
+}
+array set track {
+    ch1,vss 0 ch1,vbp 5 ch1,vbpc 6 ch1,vbp_aux 7
+    ch2,vdd 0 ch2,j_a 4 ch2,j_b 5 ch2,j_c 6
+    ch0,in1 0 ch0,in2 1 ch0,out2 2 ch0,y 3 ch0,cmp_reset 4 ch0,vbn_cmp 5
+    ch1,n1 1 ch1,n2 2 ch1,out1 3 ch1,cmp 4 ch1,in1 5 ch1,in2 6 ch1,out2 7 ch1,y 8
+    ch1,cmp_reset 9 ch1,cmp_reset_n 10 ch1,vbp_cmp 11
+    ch2,p1 1 ch2,p2 2 ch2,out1 3 ch2,in1 4 ch2,in2 5 ch2,out2 6 ch2,y3 7 ch2,y 8 ch2,c4 9
+    ch2,cmp 10
+}
+
+# Switched-current cells
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set nfet sky130_fd_pr__nfet_01v8
+set cell_x(a) 0.0
+set cell_x(b) 40.0
+set cell_x(c) 117.0
+set j_array_x 80.0
+set corridor 6.2
+
+foreach cell {a b c} {
+    set x0 $cell_x($cell)
+    set term term_$cell
+    set g g_$cell
+    set xn x_$cell
+    set nc nc_$cell
+    set s sample_$cell
+    set sb sample_${cell}_n
+    set up [string toupper $cell]
+
+    place_row n [expr {$x0 + $corridor}] [list \
+        [list ${up}_M $nlvt 1.6 12 1 [list vss $xn] $g] \
+        [list ${up}_MC $nlvt 9 6 1 [list $xn $term] $nc] \
+        [list ${up}_BN $nlvt 4 4 1 [list vss $nc] $xn] \
+        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term $g] $s] \
+        [list ${up}_DN $nlvt 0.445 0.15 1 [list $g $g] $sb]]
+    place_row p [expr {$x0 + $corridor}] [list \
+        [list ${up}_JC $pfet 8 1 2 [list j_$cell $term j_$cell] vbpc] \
+        [list ${up}_BP $pfet 0.42 20 1 [list vdd $nc] vbp_aux] \
+        [list ${up}_SP $pfet 0.84 0.15 1 [list $term $g] $sb] \
+        [list ${up}_DP $pfet 0.42 0.15 1 [list $g $g] $s]]
+
+    set slot [expr {$x0 + 0.6}]
+    trunk $term $slot {ch1 ch2}
+    trunk $xn [expr {$slot + 0.8}] {ch0 ch1}
+    trunk $nc [expr {$slot + 1.6}] {ch0 ch1 ch2}
+    trunk $s [expr {$slot + 2.4}] {ch0 ch1}
+    trunk $sb [expr {$slot + 3.2}] {ch0 ch1}
+
+    # hold capacitor, top plate on the hold node
+    set lead_x [expr {$slot + 4.0}]
+    set via_y [capacitor ${up}_CH 25 [expr {$lead_x + 12.03}] $lead_x]
+    trunk $g $lead_x {ch0 ch1 ch2} "" $via_y
+    trunk vss [expr {$slot + 4.8}] {ch1} "" [expr {$cap_bottom + 1.0}]
+}
+
+# J sources of A, B and C, split in halves and placed A B C C B A. Their match sets how
+# closely A's and B's terminal voltages agree when their outputs are summed.
+set j_devices {}
+foreach {half cell} {1 a 1 b 1 c 2 c 2 b 2 a} {
+    lappend j_devices [list J[string toupper $cell]$half $pfet 1 4 1 [list vdd j_$cell] vbp]
+}
+place_row p $j_array_x $j_devices
+
+# Comparator
+# The two stages' current sources are split and placed A B B A in each row, because their
+# match sets how evenly both stages sit around their trip points after reset.
+set cmp_x 157.0
+set second [expr {$cmp_x + 34.6}]
+place_row n [expr {$cmp_x + 5.4}] [list \
+    [list N1S1 $nfet 0.5 4 1 {vss n1} vbn_cmp] \
+    [list N2S1 $nfet 0.5 4 1 {vss n2} vbn_cmp] \
+    [list N2S2 $nfet 0.5 4 1 {vss n2} vbn_cmp] \
+    [list N1S2 $nfet 0.5 4 1 {vss n1} vbn_cmp] \
+    [list N1 $nfet 1 0.5 1 {n1 out1} in1] \
+    [list R1N $nfet 0.42 0.15 1 {in1 out1} cmp_reset] \
+    [list at [expr {$second + 2.2}]] \
+    [list N2 $nfet 1 0.5 1 {n2 out2} in2] \
+    [list R2N $nfet 0.42 0.15 1 {in2 out2} cmp_reset] \
+    [list N3A $nfet 0.42 0.15 1 {vss y} out2] \
+    [list N3B $nfet 0.42 0.15 1 {vss y} cmp_reset] \
+    [list N4A $nfet 0.42 0.15 1 {vss cmp} y] \
+    [list N4B $nfet 0.42 0.15 1 {vss cmp} cmp_reset]]
+set pmos_end [place_row p [expr {$cmp_x + 5.4}] [list \
+    [list P1S1 $pfet 1 4 1 {vdd p1} vbp_cmp] \
+    [list P2S1 $pfet 1 4 1 {vdd p2} vbp_cmp] \
+    [list P2S2 $pfet 1 4 1 {vdd p2} vbp_cmp] \
+    [list P1S2 $pfet 1 4 1 {vdd p1} vbp_cmp] \
+    [list P1 $pfet 2 0.5 1 {p1 out1} in1] \
+    [list R1P $pfet 0.42 0.15 1 {in1 out1} cmp_reset_n] \
+    [list at [expr {$second + 3.3}]] \
+    [list P2 $pfet 2 0.5 1 {p2 out2} in2] \
+    [list R2P $pfet 0.42 0.15 1 {in2 out2} cmp_reset_n] \
+    [list P3A $pfet 1 0.15 1 {vdd y3} cmp_reset] \
+    [list P3B $pfet 1 0.15 1 {y3 y} out2] \
+    [list P4A $pfet 1 0.15 1 {vdd c4} cmp_reset] \
+    [list P4B $pfet 1 0.15 1 {c4 cmp} y]]]
+
+set slot [expr {$cmp_x + 0.6}]
+trunk cmp_reset $slot {ch0 ch1}
+trunk out2 [expr {$slot + 0.8}] {ch0 ch1 ch2}
+trunk y [expr {$slot + 1.6}] {ch0 ch1 ch2}
+trunk cmp [expr {$slot + 2.4}] {ch1 ch2}
+
+# coupling capacitor: bottom plate in1, top plate the comparator input
+set lead_x [expr {$slot + 4.0}]
+set via_y [capacitor CIN 10 [expr {$lead_x + 4.53}] $lead_x]
+trunk in1 [expr {$slot + 3.2}] {ch0 ch1 ch2} "" [expr {$cap_bottom + 1.0}]
+rect metal3 [expr {$lead_x - 0.22}] [expr {$via_y - 1.2}] [expr {$lead_x + 0.22}] [expr {$via_y + 0.2}]
+set cmp_node_label [list metal3 $lead_x [expr {$via_y - 0.8}]]
+
+# interstage capacitor: bottom plate in2, top plate out1
+set lead_x [expr {$second + 1.4}]
+set via_y [capacitor C2 5 [expr {$lead_x + 1.53}] $lead_x]
+trunk in2 [expr {$second + 0.6}] {ch0 ch1 ch2} "" [expr {$cap_bottom + 1.0}]
+trunk out1 $lead_x {ch1 ch2} "" $via_y
+
+foreach name [array names dev] { wire_device $name }
+
+# The generator centres the channel, so a width that is an odd number of 5 nm steps comes out
+# 5 nm wide. We take a 5 nm sliver off the channel's top edge once every device is placed,
+# since a later call of the generator redraws its cell, so that the dummy switch is 0.445 um.
+foreach definition [array names trim] {
+    lassign $trim($definition) w l excess
+    set top [half $w]
+    set reach [expr {$l / 2.0 + 0.3}]
+    load $definition
+    box [um -$reach] [um [expr {$top - $excess}]] [um $reach] [um $top]
+    erase ndiff,nmos,nmoslvt
+    box [um [expr {-$l / 2.0}]] [um [expr {$top - $excess}]] [um [expr {$l / 2.0}]] [um $top]
+    paint poly
+}
+load nanoamp_core
+draw_tracks
+
+# PMOS rings share one n-well
+rect nwell 5.0 [expr {$row_y(p) - 5.2}] $pmos_end [expr {$row_y(p) + 5.2}]
+
+# Shapes of different nets must keep 0.14 um apart on metal1 and metal2
+proc check_spacing {shapes layer} {
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] net ax1 ay1 ax2 ay2
+        for {set k [expr {$i + 1}]} {$k < $count} {incr k} {
+            lassign [lindex $shapes $k] other bx1 by1 bx2 by2
+            if {$net eq $other} continue
+            if {$ax1 < $bx2 + 0.14 && $bx1 < $ax2 + 0.14 && $ay1 < $by2 + 0.14 && $by1 < $ay2 + 0.14} {
+                puts "SPACING $layer: $net ($ax1 $ay1 $ax2 $ay2) and $other ($bx1 $by1 $bx2 $by2)"
+                incr ::spacing_faults
+            }
+        }
+    }
+}
+set spacing_faults 0
+check_spacing $m2_shapes metal2
+check_spacing $m1_shapes metal1
+if {$spacing_faults} { puts "layout: $spacing_faults spacing faults"; exit 1 }
+
+# Port labels, in the schematic's order
+proc port_label {name index layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name center $layer
+    port make $index
+}
+
+proc track_label {name index channel} {
+    lassign $::extent($channel,$name) low high
+    port_label $name $index metal1 [expr {$low + 0.1}] [track_y $channel [track_of $channel $name]]
+}
+
+set ports {
+    term_a ch1 term_b ch1 term_c ch1 sample_a ch0 sample_a_n ch0 sample_b ch0 sample_b_n ch0
+    sample_c ch0 sample_c_n ch0 cmp_node metal3 cmp_reset ch0 cmp_reset_n ch1 cmp ch1 vbp ch1
+    vbpc ch1 vbp_aux ch1 vbn_cmp ch0 vbp_cmp ch1 vdd ch2 vss ch1
+}
+set index 0
+foreach {name channel} $ports {
+    incr index
+    if {$channel eq "metal3"} {
+        port_label $name $index {*}$cmp_node_label
+    } else {
+        track_label $name $index $channel
+    }
+}
+
+# Write
+select top cell
+
+gds write $out_dir/nanoamp_core.gds
+quit -noprompt
