@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench test signoff lock clean
+.PHONY: all cosim lint convert bench test signoff lock clean layout layout-plot
 
 all: cosim
 
@@ -17,6 +17,25 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module nanoamp_cosim -Wall \
 		$(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@
+
+# drawn core
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/nanoamp_core.gds
+
+layout: $(LAYOUT)
+
+# Magic waits at its console after a script error, so its input is closed
+$(LAYOUT): layout/nanoamp_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/nanoamp_core.tcl < /dev/null \
+		> build/layout/magic.log 2>&1 || { grep -v Diagnostic build/layout/magic.log | tail -20; exit 1; }
+	test -f $@
+
+layout-plot: doc/nanoamp_core_layout.png
+
+doc/nanoamp_core_layout.png: $(LAYOUT) layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py
 
 lint:
 	verilator --lint-only -Wall --top-module nanoamp_seq rtl/nanoamp_seq.sv
