@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was designed, with its cause and the fix that went
-in. Figures name the bench and corner that showed them. All of them come from schematic
-simulations (no layout is drawn yet).
+in. Figures name the bench and corner that showed them. They come from schematic simulations,
+except those under Layout, which come from the drawn core's own checks.
 
 Sequencer and drivers
 ---------------------
@@ -189,6 +189,25 @@ First frame after wake
    The filtered vbp is still settling when the first frame starts, 25 us after its bypass opens,
    and the first conversion after wake lands about 0.1 nA lower than later ones (scratch probe,
    tt, three frames of 509 nA). It is well inside the 2 LSB of the wake rows.
+
+Layout
+------
+
+Dummy switch drawn 5 nm wide
+   The PDK's generator centres the channel, so the dummy switch's 0.445 um came out 0.45 um
+   wide and LVS refused all three cells (1.1% against the 1% that it allows). The layout
+   script now takes a 5 nm sliver off the top edge of that device's channel once every device
+   is placed (LVS, 55 devices and 20 ports match).
+
+Unused gate contacts below the metal1 area
+   The generator contacts each gate at both ends, and on the 0.15 um devices the unused top
+   contact is 0.29 um x 0.23 um of metal1, under the 0.083 um² minimum (24 faults in
+   the PDK's KLayout deck, 72 in Magic's full rules). The script widens that metal1 to 0.4 um.
+
+Comparator stubs crossing
+   In the comparator's second half the PMOS gate stubs came down on the same x as the NMOS drain
+   stubs going up, and the script's own spacing check found six metal2 clashes. The PMOS half
+   now starts 1.1 um further right than the NMOS half.
 
 Open failures
 -------------

@@ -16,8 +16,10 @@ proc rect {layer x1 y1 x2 y2} {
 
 set m2_shapes {}
 set m1_shapes {}
-proc keep_m2 {net x1 y1 x2 y2} { lappend ::m2_shapes [list $net $x1 $y1 $x2 $y2] }
-proc keep_m1 {net x1 y1 x2 y2} { lappend ::m1_shapes [list $net $x1 $y1 $x2 $y2] }
+# A track name net:tag is one more track of that net in the same channel
+proc net_of {name} { lindex [split $name :] 0 }
+proc keep_m2 {net x1 y1 x2 y2} { lappend ::m2_shapes [list [net_of $net] $x1 $y1 $x2 $y2] }
+proc keep_m1 {net x1 y1 x2 y2} { lappend ::m1_shapes [list [net_of $net] $x1 $y1 $x2 $y2] }
 
 # via1 pads are 0.26 x 0.32, long side along the given axis
 proc via1 {net x y {axis y}} {
@@ -105,7 +107,7 @@ proc strip_x {name k} {
     expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}
 }
 
-# Place a row left to right; an entry {at X} jumps to an absolute x
+# Rows run left to right, and an entry {at X} jumps to an absolute x
 set ring_gap 0.6
 proc place_row {kind x entries} {
     set edge $x
@@ -132,6 +134,7 @@ proc wire_device {name} {
 
     for {set k 0} {$k <= $nf} {incr k} {
         set net [lindex $strips $k]
+        if {$net eq "-"} continue
         set x [strip_x $name $k]
         set top [track_y $above [track_of $above $net]]
         via1 $net $x $cy y
@@ -146,6 +149,15 @@ proc wire_device {name} {
         set pad_y [expr {$cy + [half $w] + $pad_offset}]
         rect metal1 [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
         keep_m1 $gate [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
+    }
+
+    # dummies: top gate contact strapped to the left strip on metal1
+    if {$gate eq $tie_net} {
+        set x [strip_x $name 0]
+        set pad_y [expr {$cy + [half $w] + $pad_offset}]
+        rect metal1 [expr {$x - 0.13}] [expr {$cy - 0.16}] [expr {$x + 0.3}] [expr {$pad_y + 0.115}]
+        keep_m1 $gate [expr {$x - 0.13}] [expr {$cy - 0.16}] [expr {$x + 0.3}] [expr {$pad_y + 0.115}]
+        set nf 0
     }
 
     set gate_y [expr {$cy - [half $w] - $pad_offset}]
@@ -171,17 +183,29 @@ proc wire_device {name} {
     touch_track $above $tie_net $x
 }
 
+# Metal1 across two neighbouring rings at the row centre, from a strip of one device to a
+# strip of the next
+proc bridge {net first first_strip second second_strip} {
+    set cy [lindex $::dev($first) 5]
+    set x1 [strip_x $first $first_strip]
+    set x2 [strip_x $second $second_strip]
+    rect metal1 [expr {$x1 - 0.13}] [expr {$cy - 0.13}] [expr {$x2 + 0.13}] [expr {$cy + 0.13}]
+    keep_m1 $net [expr {$x1 - 0.13}] [expr {$cy - 0.13}] [expr {$x2 + 0.13}] [expr {$cy + 0.13}]
+}
+
 # Vertical metal3 between channels, with via1 and via2 stacked on each track it joins
 proc trunk {net x tracks {from_y ""} {to_y ""}} {
     set ys {}
-    foreach channel $tracks {
-        set y [track_y $channel [track_of $channel $net]]
+    foreach entry $tracks {
+        lassign [split $entry /] channel name
+        if {$name eq ""} { set name $net }
+        set y [track_y $channel [track_of $channel $name]]
         lappend ys $y
         via1 $net $x $y y
         rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
         keep_m2 $net [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
         rect via2 [expr {$x - 0.14}] [expr {$y + 0.26}] [expr {$x + 0.14}] [expr {$y + 0.54}]
-        touch_track $channel $net $x
+        touch_track $channel $name $x
     }
     set low [expr {min([tcl::mathfunc::min {*}$ys] + 0.1, [expr {$from_y eq "" ? 1e9 : $from_y}])}]
     set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.7, [expr {$to_y eq "" ? -1e9 : $to_y}])}]
@@ -210,17 +234,20 @@ proc capacitor {name size cx lead_x} {
 
 # Track plan
 # ch0 carries the NMOS gates, ch1 the NMOS strips (low tracks) and the PMOS gates (high
-# tracks), ch2 the PMOS strips. Cell tracks repeat in each cell's own span.
+# tracks), ch2 the PMOS strips. Cell tracks repeat in each cell's own span. Each hold node
+# track runs between grounded guard tracks (or vdd), because 2 fF from the terminal and a few
+# fF from the bias and J lines moved the extracted doubling by up to 9 nA at tt.
 foreach cell {a b c} {
     array set track [list \
-        ch0,g_$cell 0 ch0,nc_$cell 1 ch0,x_$cell 2 ch0,sample_$cell 3 ch0,sample_${cell}_n 4 \
-        ch1,x_$cell 1 ch1,term_$cell 2 ch1,nc_$cell 3 ch1,g_$cell 4 \
-        ch1,sample_$cell 8 ch1,sample_${cell}_n 9 \
-        ch2,term_$cell 1 ch2,nc_$cell 2 ch2,g_$cell 3]
+        ch0,g_$cell 0 ch0,vss:guard 1 ch0,nc_$cell 2 ch0,x_$cell 3 \
+        ch0,sample_$cell 4 ch0,sample_${cell}_n 5 \
+        ch1,x_$cell 1 ch1,term_$cell 2 ch1,nc_$cell 3 ch1,vss:guard 4 ch1,g_$cell 5 \
+        ch1,vss:guard_upper 6 ch1,sample_$cell 9 ch1,sample_${cell}_n 10 \
+        ch2,g_$cell 1 ch2,vss:guard 2 ch2,term_$cell 3 ch2,nc_$cell 4]
 }
 array set track {
-    ch1,vss 0 ch1,vbp 5 ch1,vbpc 6 ch1,vbp_aux 7
-    ch2,vdd 0 ch2,j_a 4 ch2,j_b 5 ch2,j_c 6
+    ch1,vss 0 ch1,vbp 5 ch1,vbpc 7 ch1,vbp_aux 8
+    ch2,vdd 0 ch2,j_a 5 ch2,j_b 6 ch2,j_c 7
     ch0,in1 0 ch0,in2 1 ch0,out2 2 ch0,y 3 ch0,cmp_reset 4 ch0,vbn_cmp 5
     ch1,n1 1 ch1,n2 2 ch1,out1 3 ch1,cmp 4 ch1,in1 5 ch1,in2 6 ch1,out2 7 ch1,y 8
     ch1,cmp_reset 9 ch1,cmp_reset_n 10 ch1,vbp_cmp 11
@@ -236,7 +263,7 @@ set cell_x(a) 0.0
 set cell_x(b) 40.0
 set cell_x(c) 117.0
 set j_array_x 80.0
-set corridor 6.2
+set corridor 7.0
 
 foreach cell {a b c} {
     set x0 $cell_x($cell)
@@ -252,12 +279,12 @@ foreach cell {a b c} {
         [list ${up}_M $nlvt 1.6 12 1 [list vss $xn] $g] \
         [list ${up}_MC $nlvt 9 6 1 [list $xn $term] $nc] \
         [list ${up}_BN $nlvt 4 4 1 [list vss $nc] $xn] \
-        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term $g] $s] \
+        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s] \
         [list ${up}_DN $nlvt 0.445 0.15 1 [list $g $g] $sb]]
     place_row p [expr {$x0 + $corridor}] [list \
         [list ${up}_JC $pfet 8 1 2 [list j_$cell $term j_$cell] vbpc] \
         [list ${up}_BP $pfet 0.42 20 1 [list vdd $nc] vbp_aux] \
-        [list ${up}_SP $pfet 0.84 0.15 1 [list $term $g] $sb] \
+        [list ${up}_SP $pfet 0.84 0.15 1 [list $term -] $sb] \
         [list ${up}_DP $pfet 0.42 0.15 1 [list $g $g] $s]]
 
     set slot [expr {$x0 + 0.6}]
@@ -268,30 +295,42 @@ foreach cell {a b c} {
     trunk $sb [expr {$slot + 3.2}] {ch0 ch1}
 
     # hold capacitor, top plate on the hold node
-    set lead_x [expr {$slot + 4.0}]
+    # A grounded metal3 line runs between the sampling clock's trunk and the hold node's,
+    # and carries the guard tracks. Side by side the two trunks coupled 2.4 fF.
+    set lead_x [expr {$slot + 4.8}]
     set via_y [capacitor ${up}_CH 25 [expr {$lead_x + 12.03}] $lead_x]
+    trunk vss [expr {$slot + 4.0}] {ch0/vss:guard ch1 ch1/vss:guard ch1/vss:guard_upper ch2/vss:guard} "" $via_y
+
+    # The switch's hold side joins the dummy's on metal1, so no hold node stub runs beside
+    # the terminal's.
+    bridge $g ${up}_SN 1 ${up}_DN 0
+    bridge $g ${up}_SP 1 ${up}_DP 0
     trunk $g $lead_x {ch0 ch1 ch2} "" $via_y
-    trunk vss [expr {$slot + 4.8}] {ch1} "" [expr {$cap_bottom + 1.0}]
+    trunk vss [expr {$slot + 5.6}] {ch1} "" [expr {$cap_bottom + 1.0}]
 }
 
-# J sources of A, B and C, split in halves and placed A B C C B A. Their match sets how
-# closely A's and B's terminal voltages agree when their outputs are summed.
-set j_devices {}
-foreach {half cell} {1 a 1 b 1 c 2 c 2 b 2 a} {
-    lappend j_devices [list J[string toupper $cell]$half $pfet 1 4 1 [list vdd j_$cell] vbp]
+# J sources of A, B and C side by side, A and B in the middle, with a dummy at each end.
+# Their match sets how closely A's and B's terminal voltages agree when their outputs are
+# summed. Each source stays one w=2 um device, because the models give a w=1 um half about
+# 24% more current per width at 1.5 uA (tt), which would move J off the bias generator's
+# w=2 um mirror, so a split common-centroid pair is not drawn.
+set j_devices [list [list JDL $pfet 2 4 1 {vdd vdd} vdd]]
+foreach cell {c a b} {
+    lappend j_devices [list J[string toupper $cell] $pfet 2 4 1 [list vdd j_$cell] vbp]
 }
+lappend j_devices [list JDR $pfet 2 4 1 {vdd vdd} vdd]
 place_row p $j_array_x $j_devices
 
 # Comparator
-# The two stages' current sources are split and placed A B B A in each row, because their
-# match sets how evenly both stages sit around their trip points after reset.
+# The two stages' current sources sit side by side between dummies in each row, and stay
+# whole for the same reason as the J sources.
 set cmp_x 157.0
 set second [expr {$cmp_x + 34.6}]
 place_row n [expr {$cmp_x + 5.4}] [list \
-    [list N1S1 $nfet 0.5 4 1 {vss n1} vbn_cmp] \
-    [list N2S1 $nfet 0.5 4 1 {vss n2} vbn_cmp] \
-    [list N2S2 $nfet 0.5 4 1 {vss n2} vbn_cmp] \
-    [list N1S2 $nfet 0.5 4 1 {vss n1} vbn_cmp] \
+    [list NDL $nfet 1 4 1 {vss vss} vss] \
+    [list N1S $nfet 1 4 1 {vss n1} vbn_cmp] \
+    [list N2S $nfet 1 4 1 {vss n2} vbn_cmp] \
+    [list NDR $nfet 1 4 1 {vss vss} vss] \
     [list N1 $nfet 1 0.5 1 {n1 out1} in1] \
     [list R1N $nfet 0.42 0.15 1 {in1 out1} cmp_reset] \
     [list at [expr {$second + 2.2}]] \
@@ -302,10 +341,10 @@ place_row n [expr {$cmp_x + 5.4}] [list \
     [list N4A $nfet 0.42 0.15 1 {vss cmp} y] \
     [list N4B $nfet 0.42 0.15 1 {vss cmp} cmp_reset]]
 set pmos_end [place_row p [expr {$cmp_x + 5.4}] [list \
-    [list P1S1 $pfet 1 4 1 {vdd p1} vbp_cmp] \
-    [list P2S1 $pfet 1 4 1 {vdd p2} vbp_cmp] \
-    [list P2S2 $pfet 1 4 1 {vdd p2} vbp_cmp] \
-    [list P1S2 $pfet 1 4 1 {vdd p1} vbp_cmp] \
+    [list PDL $pfet 2 4 1 {vdd vdd} vdd] \
+    [list P1S $pfet 2 4 1 {vdd p1} vbp_cmp] \
+    [list P2S $pfet 2 4 1 {vdd p2} vbp_cmp] \
+    [list PDR $pfet 2 4 1 {vdd vdd} vdd] \
     [list P1 $pfet 2 0.5 1 {p1 out1} in1] \
     [list R1P $pfet 0.42 0.15 1 {in1 out1} cmp_reset_n] \
     [list at [expr {$second + 3.3}]] \
@@ -336,6 +375,15 @@ trunk in2 [expr {$second + 0.6}] {ch0 ch1 ch2} "" [expr {$cap_bottom + 1.0}]
 trunk out1 $lead_x {ch1 ch2} "" $via_y
 
 foreach name [array names dev] { wire_device $name }
+
+# guard tracks cover their cell's hold node track
+foreach cell {a b c} {
+    foreach {channel guard} {ch0 vss:guard ch1 vss:guard ch1 vss:guard_upper ch2 vss:guard} {
+        lassign $extent($channel,g_$cell) low high
+        touch_track $channel $guard [expr {$low}]
+        touch_track $channel $guard [expr {$high + 0.3}]
+    }
+}
 
 # The generator centres the channel, so a width that is an odd number of 5 nm steps comes out
 # 5 nm wide. We take a 5 nm sliver off the channel's top edge once every device is placed,
