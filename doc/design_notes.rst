@@ -204,6 +204,27 @@ Unused gate contacts below the metal1 area
    contact is 0.29 um x 0.23 um of metal1, under the 0.083 um² minimum (24 faults in
    the PDK's KLayout deck, 72 in Magic's full rules). The script widens that metal1 to 0.4 um.
 
+Split sources off the mirror
+   The first layout split each J source into two w=1 um halves for an A B C C B A pattern, and
+   the comparator's sources likewise. The models give a w=1 um half about 24% more current per
+   width than the w=2 um device at 1.5 uA (scratch deck, tt), so J no longer copied the bias
+   generator's w=2 um mirror and C's input current read 1.92 nA instead of 2.41 nA for the
+   2 nA source (doubling, extracted, tt). Each source is now one whole device, placed beside the
+   others with a dummy at each end of the row.
+
+Hold node coupling
+   With whole sources the extracted doubling read 10.8 nA at tt against 1.86 nA on the
+   schematic. Runs of the extracted deck with groups of wiring capacitors taken out located it:
+   1.89 nA with no wiring capacitance, 0.96 nA without the capacitors on the hold nodes, 4.81 nA
+   without those between each hold node and its terminal (2.06 fF, the gain error), and 6.33 nA
+   without those to the sampling clocks (0.36 fF and 0.42 fF, the offset). Earlier, with the
+   split sources, a track order that put the hold node beside the memory drain had given
+   10.4 nA. The hold node tracks now run between
+   grounded guard tracks, a grounded metal3 line separates its trunk from the clocks' trunks,
+   and the switch's hold side joins the dummy's on metal1 instead of running a stub beside the
+   terminal's. The couplings are now 0.59 fF to the terminal and 0.42 fF and 0.29 fF to the
+   clocks, and doubling reads 0.89 nA at tt and 2.12 nA at fs_hot (extracted).
+
 Comparator stubs crossing
    In the comparator's second half the PMOS gate stubs came down on the same x as the NMOS drain
    stubs going up, and the script's own spacing check found six metal2 clashes. The PMOS half
