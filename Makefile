@@ -41,11 +41,11 @@ lint:
 	verilator --lint-only -Wall --top-module nanoamp_seq rtl/nanoamp_seq.sv
 
 # main job: the three test currents at typical
-convert: cosim
+convert: cosim layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # fifteen conversions at tt and ss_cold, about 45 minutes each, kept out of CI
-transfer: cosim
+transfer: cosim layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/signoff/transfer_tt & tt=$$!; \
 	$(SIGNOFF) sim $(CONFIG) transfer --corner ss_cold --out build/signoff/transfer_ss_cold & ss=$$!; \
 	wait $$tt; tt_status=$$?; wait $$ss; ss_status=$$?; \
@@ -54,7 +54,7 @@ transfer: cosim
 # each block's short benches once at the crossings in benches/crossings.toml, kept out of CI
 CROSSINGS := ff_1v6_hot ss_2v0_cold ss_rc_low ff_rc_high
 CROSSING_BENCHES := loop hold doubling bias_start switch comparator ref_sink
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build/signoff
 	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -66,7 +66,7 @@ crossings: cosim
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold
 CORNER ?= tt
-bench: cosim
+bench: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # route switch on-resistance and off-current at every corner
@@ -76,17 +76,22 @@ switch:
 		$(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out build/signoff/switch_$$corner || exit 1; \
 	done
 
-# the project's tests, then the whole sign-off, timed, then what is still open
-test: cosim lint
+# the project's tests, then both sign-off configurations whole, timed, then what is still open
+CONFIGS := signoff/nanoamp_core.toml $(CONFIG)
+test: cosim lint layout
 	tests/run
-	@start=$$(date +%s); \
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	@status=0; start=$$(date +%s); \
+	for config in $(CONFIGS); do \
+		begin=$$(date +%s); \
+		$(SIGNOFF) run $$config || status=1; \
+		echo "sign-off wall time of $$config: $$(( $$(date +%s) - begin )) s"; \
+	done; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+signoff: cosim layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 lock:
 	$(SIGNOFF) lock

@@ -1,4 +1,7 @@
 comparator testbench on the converter's bus_sum
+* Two held cells and the comparator on one bus, from their schematics and not the drawn core
+.include cells/si_cell.spice
+.include cells/comparator.spice
 
 .option num_threads=1
 * gear, because trap rings on the comparator's supply current

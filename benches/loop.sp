@@ -1,4 +1,6 @@
 * si_cell sampling loop gain and switch on-resistance
+* The loop is broken inside the cell, so this bench runs the cell's schematic and not the drawn core.
+.include cells/si_cell.spice
 .options num_threads=1
 
 Vdd vdd 0 {vdd}
