@@ -44,12 +44,16 @@ lint:
 convert: cosim layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-# fifteen conversions at tt and ss_cold, about 45 minutes each, kept out of CI
+# fifteen conversions in three decks at tt and ss_cold, kept out of CI
+# TRANSFER_FLAGS=--schematic runs the core's schematic in place of its extracted netlist.
+TRANSFER_FLAGS ?=
 transfer: cosim layout
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/signoff/transfer_tt & tt=$$!; \
-	$(SIGNOFF) sim $(CONFIG) transfer --corner ss_cold --out build/signoff/transfer_ss_cold & ss=$$!; \
-	wait $$tt; tt_status=$$?; wait $$ss; ss_status=$$?; \
-	test $$tt_status -eq 0 && test $$ss_status -eq 0
+	mkdir -p build/signoff
+	for corner in tt ss_cold; do for part in 1 2 3; do echo $$corner $$part; done; done | \
+	xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) transfer_$$1 --corner $$0 $(TRANSFER_FLAGS) \
+		--out build/signoff/transfer_$$0_$$1 > build/signoff/transfer_$$0_$$1.log 2>&1; \
+		status=$$?; grep -h "^input" build/signoff/transfer_$$0_$$1/spec/transfer_$$1/$$0/run.log; \
+		tail -n 3 build/signoff/transfer_$$0_$$1.log; exit $$status'
 
 # each block's short benches once at the crossings in benches/crossings.toml, kept out of CI
 CROSSINGS := ff_1v6_hot ss_2v0_cold ss_rc_low ff_rc_high

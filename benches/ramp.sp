@@ -12,7 +12,8 @@ Vrst rst_n 0 pwl(0 0 110u 0 110.01u {vdd})
 Vpd pd 0 0
 IIN iin 0 341n
 
-.tran 20n 370u
+* A first code later than 200 us after the ramp misses the row, so the run ends just past it
+.tran 20n 312u
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 
 .control

@@ -13,7 +13,8 @@ Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 Vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 IIN iin 0 341n
 
-.tran 20n 300u
+* A first code later than 200 us after release misses the row, so the run ends just past it
+.tran 20n 242u
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 
 .control

@@ -148,8 +148,9 @@ Review of the first landing
 
 The first whole converter was read again with a zero-volt meter in series with each cell terminal,
 the clamp, the reference and the park load, in a scratch copy of the netlist (509 nA at tt, one
-frame, currents at the end of every clock). Rows L1, L3, L5 and L6 are repaired. L2 and L4 are
-not built yet and stay open.
+frame, currents at the end of every clock). Every row below is repaired, and the convert bench now
+prints the figures that the probe read by hand. Those figures come from each route switch's drain
+current and the sign of its vds, so no element is added to the macro.
 
 .. list-table::
    :header-rows: 1
@@ -164,42 +165,85 @@ not built yet and stay open.
      - In bit 0's P4 at 509 nA the clamp, which carried 0.5 to 1.3 uA in P3, still put 9.7 nA
        into bus_sum while it recovered, C took it into its sample and the code read 255.
      - high
-     - The clamp rests on the park node while C samples. The same probe reads 0.001 nA from the
-       clamp at the end of P4.
-     - convert (codes_typical, codes_corners); a printed clamp current at the end of every P4 is
-       not built yet
+     - The clamp rests on the park node while C samples. convert prints clamp_p4_na, at most
+       4e-7 nA (fs_hot) over the five corners.
+     - convert (clamp_p4_na, codes_typical, codes_corners); transfer sweep
    * - L2
      - Inputs whose residue nears either end of the range at some bit were never converted.
      - high
-     - Not built yet: a transfer sweep of the whole converter at tt and ss_cold.
-     - open
+     - ``make transfer`` converts 1, 3, 255, 257, 341, 383, 385, 447, 479, 495, 503, 505, 507,
+       509 and 511 nA at tt and ss_cold. Its codes are in the results document.
+     - make transfer (outside CI); model_agreement once the model exists
    * - L3
      - At ss_cold and sf_cold the standard-Vt route switch barely conducts in the middle of the
        terminal window.
      - high
      - Both devices are lvt (nfet w=0.84 l=0.15, pfet w=1.26 l=0.35). One switch is at most
        27 kOhm over the window at ss_cold and leaks at most 10 pA at fs_hot.
-     - switch (make switch, every corner); convert at every corner; wake and ramp at ss_cold
-       and sf_cold; doubling, whose ss_cold figure still carries the clamp that its slice holds
-       on bus_sum
+     - switch (make switch, every corner); convert, doubling, wake and ramp at every corner
    * - L4
      - The hold bench drives the sampling switch with ideal edges and uses fixed window edges.
      - medium
-     - Not built yet.
-     - open
+     - Each cell samples through its own sample_driver and lets go through switch_driver, in
+       the drawn core. The window edges are the terminal extremes that convert prints, rounded
+       outward to 5 mV. The dummy switch still nulls the injection there (0.03 nA at 2 nA, tt,
+       schematic), so its size stays.
+     - hold (held_error); convert (term_min_v, term_max_v)
    * - L5
      - A clamp cut off outside P3 drifted while away and returned with a kick, so the comparator
        decided on the clamp's transient.
      - high
      - The clamp returns in P1, when bus_sum is on the park node too, so it comes back at rest
-       and no clamp switch moves at the start of P3.
-     - convert (codes_typical, cmp_unknown_edges)
+       and no clamp switch moves at the start of P3. convert prints wrong_decisions, 0 at every
+       corner.
+     - convert (wrong_decisions, cmp_unknown_edges)
    * - L6
      - The pin's loss through the 100 MOhm source and the held cells' output conductance spent
        the 1 nA budget at 509 nA before the comparator or the reference had any error.
      - high
      - A booster regulates each memory cascode, the dummy switch is sized on the whole converter,
-       and the bench returns the pin to its present tt voltage. The probe now gives 508.5 nA
-       for 509 nA, 340.8 nA for 341 nA and 3.3 nA for 3 nA in a second frame at tt (pin
-       returned to 0.722 V). The pin's own share stays at -0.33 nA and +0.29 nA at the two ends.
-     - convert (codes_typical)
+       and the bench returns the pin to its present tt voltage. convert prints input_error_na,
+       A's and B's currents at the end of bit 0's P3 against the pin current. On the schematic it
+       is 0.37 nA at tt and up to 1.09 nA at sf_cold, where the pin sits furthest from its
+       return voltage. The codes hold at every corner.
+     - convert (input_error_na, codes_typical)
+
+Review of the clamp routing and the lvt switches
+------------------------------------------------
+
+The repairs above changed the bus structure, so the changed plan and its netlists went to a fresh
+reader, who worked each change through the converter with zero-volt meters in a scratch copy
+(509 nA at tt, ss_cold, fs_hot and ff_hot, 3 nA at sf_cold, one frame from reset). It found no
+fault that it could show. It read the following cases and their figures, which the benches named
+now cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Case
+     - Figure
+     - Covered by
+   * - The two clamp switches bridge bus_sum, the clamp and park for a moment at the P3 to P4
+       edge, before C's sampling switch closes.
+     - 4.7 fC into park at tt (10.3 fC at ss_cold). C's sample matches A + B - Iref within
+       0.004 nA at the end of P4 at every corner run.
+     - convert (clamp_p4_na, codes)
+   * - The clamp's recovery on the park node in P4, after it carried up to 506 nA in P3.
+     - Below 0.1 nA after 1.44 us (tt) and 1.72 us (ss_cold), 1 to 3 pA at the end of P4. Only
+       bus_x, with no cell on it, shares park then.
+     - convert
+   * - An off lvt PMOS conducting above the window.
+     - 5 nA at 1.40 V at fs_hot, but the terminals stay at or below 0.93 V.
+     - switch; convert (term_max_v)
+   * - vbp_aux kicks reaching held cells through the boosters.
+     - Up to 8.3 mV early in P4 at tt, within 16 uV of rest at its end, under 0.4 pA at C's
+       sampling instant.
+     - convert; doubling
+   * - The first frame after the wake wait.
+     - A's first sample of 509 nA is 508.68 nA at tt, the known pin loss. B and C leave the
+       wait holding about zero and C overwrites its value in bit 0's P4.
+     - wake; convert
+
+The reader did not run an out-of-range residue, a second frame, power-down in mid-frame, a supply
+ramp or the extracted core.
