@@ -31,6 +31,18 @@ proc via1 {net x y {axis y}} {
     keep_m2 $net [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# via1 and via2 up to a metal3 line at x
+proc via_stack {net x y} {
+    via1 $net $x $y y
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
+    keep_m2 $net [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
+    rect via2 [expr {$x - 0.14}] [expr {$y + 0.26}] [expr {$x + 0.14}] [expr {$y + 0.54}]
+}
+
 proc m2_wire {net x y1 y2} {
     set low [expr {min($y1, $y2) - 0.16}]
     set high [expr {max($y1, $y2) + 0.16}]
@@ -79,9 +91,9 @@ proc draw_tracks {} {
 # outside the channel edge, which is what the offsets below encode.
 proc half {width} { expr {ceil($width / 2.0 / 0.005 - 1e-6) * 0.005} }
 
-proc device {name model w l nf cx cy} {
+proc device {name model w l nf cx cy {options ""}} {
     box 0 0 0 0
-    magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 topc 1 botc 1
+    magic::gencell sky130::$model $name w $w l $l nf $nf guard 1 topc 1 botc 1 {*}$options
     select cell $name
     set definition [instance list celldef $name]
     delete
@@ -94,6 +106,7 @@ proc device {name model w l nf cx cy} {
     getcell $definition child 0 0 parent [um $cx] [um $cy]
     identify $name
     set ::dev($name) [list $kind $w $l $nf $cx $cy]
+    set ::options($name) $options
 }
 
 proc ring_size {kind w l nf} {
@@ -113,10 +126,10 @@ proc place_row {kind x entries} {
     set edge $x
     foreach entry $entries {
         if {[lindex $entry 0] eq "at"} { set edge [lindex $entry 1]; continue }
-        lassign $entry name model w l nf strips gate
+        lassign $entry name model w l nf strips gate options
         lassign [ring_size $kind $w $l $nf] hw hh
         set cx [expr {$edge + $hw}]
-        device $name $model $w $l $nf $cx $::row_y($kind)
+        device $name $model $w $l $nf $cx $::row_y($kind) $options
         set ::wiring($name) [list $strips $gate]
         set edge [expr {$cx + $hw + $::ring_gap}]
     }
@@ -136,16 +149,22 @@ proc wire_device {name} {
         set net [lindex $strips $k]
         if {$net eq "-"} continue
         set x [strip_x $name $k]
+        set y $cy
+        if {[info exists ::strip_rise($name)]} {
+            set y [expr {$cy + $::strip_rise($name)}]
+            rect li1 [expr {$x - 0.085}] $cy [expr {$x + 0.085}] [expr {$y + 0.115}]
+            mcon $x $y
+        }
         set top [track_y $above [track_of $above $net]]
-        via1 $net $x $cy y
-        m2_wire $net $x $cy $top
+        via1 $net $x $y y
+        m2_wire $net $x $y $top
         via1 $net $x $top y
         touch_track $above $net $x
     }
 
     # A short gate's unused top contact is too small on metal1 by itself
     set pad_offset [expr {$kind eq "p" ? 0.32 : 0.275}]
-    if {$l < 0.3} {
+    if {$l < 0.3 && ![string match "*topc 0*" $::options($name)]} {
         set pad_y [expr {$cy + [half $w] + $pad_offset}]
         rect metal1 [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
         keep_m1 $gate [expr {$cx - 0.2}] [expr {$pad_y - 0.115}] [expr {$cx + 0.2}] [expr {$pad_y + 0.115}]
@@ -173,6 +192,13 @@ proc wire_device {name} {
     lassign [ring_size $kind $w $l $nf] hw hh
     set x [expr {$cx - $hw}]
     set y [expr {$cy + $hh}]
+
+    # Without its top contact the generator's cell is 0.31 um (NMOS) or 0.35 um (PMOS) shorter
+    # and still centred, so the channel sits half of that higher and the ring top half of that
+    # lower than ring_size gives.
+    if {[string match "*topc 0*" $::options($name)]} {
+        set y [expr {$y - ($kind eq "p" ? 0.175 : 0.155)}]
+    }
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.56}]
     keep_m1 $tie_net [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.56}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -183,14 +209,20 @@ proc wire_device {name} {
     touch_track $above $tie_net $x
 }
 
-# Metal1 across two neighbouring rings at the row centre, from a strip of one device to a
-# strip of the next
-proc bridge {net first first_strip second second_strip} {
+# Metal1 along the row centre from a strip of one device to a strip of a later one, or on to
+# a trunk at x
+proc bridge {net first first_strip second second_strip {trunk_x ""}} {
     set cy [lindex $::dev($first) 5]
     set x1 [strip_x $first $first_strip]
-    set x2 [strip_x $second $second_strip]
+    set x2 [expr {$trunk_x eq "" ? [strip_x $second $second_strip] : $trunk_x}]
     rect metal1 [expr {$x1 - 0.13}] [expr {$cy - 0.13}] [expr {$x2 + 0.13}] [expr {$cy + 0.13}]
     keep_m1 $net [expr {$x1 - 0.13}] [expr {$cy - 0.13}] [expr {$x2 + 0.13}] [expr {$cy + 0.13}]
+    if {[info exists ::strip_rise($first)]} {
+        mcon $x1 $cy
+        rect metal1 [expr {$x1 - 0.145}] [expr {$cy - 0.145}] [expr {$x1 + 0.145}] [expr {$cy + 0.145}]
+        keep_m1 $net [expr {$x1 - 0.145}] [expr {$cy - 0.145}] [expr {$x1 + 0.145}] [expr {$cy + 0.145}]
+    }
+    if {$trunk_x ne ""} { via_stack $net $trunk_x $cy }
 }
 
 # Vertical metal3 between channels, with via1 and via2 stacked on each track it joins
@@ -201,10 +233,7 @@ proc trunk {net x tracks {from_y ""} {to_y ""}} {
         if {$name eq ""} { set name $net }
         set y [track_y $channel [track_of $channel $name]]
         lappend ys $y
-        via1 $net $x $y y
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
-        keep_m2 $net [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.585}]
-        rect via2 [expr {$x - 0.14}] [expr {$y + 0.26}] [expr {$x + 0.14}] [expr {$y + 0.54}]
+        via_stack $net $x $y
         touch_track $channel $name $x
     }
     set low [expr {min([tcl::mathfunc::min {*}$ys] + 0.1, [expr {$from_y eq "" ? 1e9 : $from_y}])}]
@@ -234,16 +263,19 @@ proc capacitor {name size cx lead_x} {
 
 # Track plan
 # ch0 carries the NMOS gates, ch1 the NMOS strips (low tracks) and the PMOS gates (high
-# tracks), ch2 the PMOS strips. Cell tracks repeat in each cell's own span. Each hold node
-# track runs between grounded guard tracks (or vdd), because 2 fF from the terminal and a few
-# fF from the bias and J lines moved the extracted doubling by up to 9 nA at tt.
+# tracks), ch2 the PMOS strips. Cell tracks repeat in each cell's own span. The hold node
+# has one track, the lowest in ch0, with a grounded guard track above it, because 2 fF from
+# the terminal and a few fF from the bias and J lines moved the extracted doubling by up to
+# 9 nA at tt. The PMOS switch's clock takes the lower ch1 track, which makes each clock's two
+# gate stubs equally long. The top ch0 track is grounded as well. It screens the tracks below
+# from the memory gate and took 0.08 fF off the hold node's coupling to the memory drain.
 foreach cell {a b c} {
     array set track [list \
         ch0,g_$cell 0 ch0,vss:guard 1 ch0,nc_$cell 2 ch0,x_$cell 3 \
-        ch0,sample_$cell 4 ch0,sample_${cell}_n 5 \
-        ch1,x_$cell 1 ch1,term_$cell 2 ch1,nc_$cell 3 ch1,vss:guard 4 ch1,g_$cell 5 \
-        ch1,vss:guard_upper 6 ch1,sample_$cell 9 ch1,sample_${cell}_n 10 \
-        ch2,g_$cell 1 ch2,vss:guard 2 ch2,term_$cell 3 ch2,nc_$cell 4]
+        ch0,sample_$cell 4 ch0,sample_${cell}_n 5 ch0,vss:shield 6 \
+        ch1,x_$cell 1 ch1,term_$cell 2 ch1,nc_$cell 3 \
+        ch1,sample_${cell}_n 9 ch1,sample_$cell 10 \
+        ch2,term_$cell 3 ch2,nc_$cell 4]
 }
 array set track {
     ch1,vss 0 ch1,vbp 5 ch1,vbpc 7 ch1,vbp_aux 8
@@ -275,38 +307,55 @@ foreach cell {a b c} {
     set sb sample_${cell}_n
     set up [string toupper $cell]
 
+    # The switches have no top gate contact and their strips carry li1 only, over a single
+    # contact. The terminal is contacted at the strip's top end and the hold side, through the
+    # bridge, below the channel centre. With metal1 on both strips each switch coupled about
+    # 0.17 fF from the terminal to the hold node.
+    set switch_options {topc 0 viasrc 0 viadrn 0 diffcov 20}
+    set strip_rise(${up}_SN) 0.5
+    set strip_rise(${up}_SP) 0.5
     place_row n [expr {$x0 + $corridor}] [list \
         [list ${up}_M $nlvt 1.6 12 1 [list vss $xn] $g] \
         [list ${up}_MC $nlvt 9 6 1 [list $xn $term] $nc] \
         [list ${up}_BN $nlvt 4 4 1 [list vss $nc] $xn] \
-        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s] \
-        [list ${up}_DN $nlvt 0.445 0.15 1 [list $g $g] $sb]]
+        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s $switch_options] \
+        [list ${up}_DN $nlvt 0.445 0.15 1 {- -} $sb]]
+
+    # The PMOS switch and its dummy stand over the NMOS pair, so the two clocks' gate stubs
+    # pass the hold node trunk alike.
+    set switch_edge [expr {[lindex $dev(${up}_SN) 4] - [lindex [ring_size n 0.84 0.15 1] 0]}]
     place_row p [expr {$x0 + $corridor}] [list \
         [list ${up}_JC $pfet 8 1 2 [list j_$cell $term j_$cell] vbpc] \
         [list ${up}_BP $pfet 0.42 20 1 [list vdd $nc] vbp_aux] \
-        [list ${up}_SP $pfet 0.84 0.15 1 [list $term -] $sb] \
-        [list ${up}_DP $pfet 0.42 0.15 1 [list $g $g] $s]]
+        [list at $switch_edge] \
+        [list ${up}_SP $pfet 0.84 0.15 1 [list $term -] $sb $switch_options] \
+        [list ${up}_DP $pfet 0.42 0.15 1 {- -} $s]]
 
     set slot [expr {$x0 + 0.6}]
     trunk $term $slot {ch1 ch2}
     trunk $xn [expr {$slot + 0.8}] {ch0 ch1}
     trunk $nc [expr {$slot + 1.6}] {ch0 ch1 ch2}
-    trunk $s [expr {$slot + 2.4}] {ch0 ch1}
-    trunk $sb [expr {$slot + 3.2}] {ch0 ch1}
+
+    # The clocks' trunks stand in the gap between the cascode and the booster, so their
+    # tracks never pass under the memory device, whose gate coupled more to the upper clock.
+    set clock_x [expr {$x0 + 28.75}]
+    trunk $s $clock_x {ch0 ch1}
+    trunk $sb [expr {$clock_x + 0.8}] {ch0 ch1}
 
     # hold capacitor, top plate on the hold node
-    # A grounded metal3 line runs between the sampling clock's trunk and the hold node's,
-    # and carries the guard tracks. Side by side the two trunks coupled 2.4 fF.
-    set lead_x [expr {$slot + 4.8}]
-    set via_y [capacitor ${up}_CH 25 [expr {$lead_x + 12.03}] $lead_x]
-    trunk vss [expr {$slot + 4.0}] {ch0/vss:guard ch1 ch1/vss:guard ch1/vss:guard_upper ch2/vss:guard} "" $via_y
+    # The hold node trunk stands at the cell's right end, beside the switches, and a grounded
+    # line on its right ties the capacitor's bottom plate and screens the next cell's terminal
+    # trunk.
+    set lead_x [expr {$x0 + 38.8}]
+    set via_y [capacitor ${up}_CH 25 [expr {$lead_x - 11.03}] $lead_x]
+    trunk vss [expr {$lead_x + 0.8}] {ch0/vss:guard ch0/vss:shield ch1} "" [expr {$cap_bottom + 1.0}]
+    touch_track ch0 vss:shield [expr {$x0 + $corridor}]
 
-    # The switch's hold side joins the dummy's on metal1, so no hold node stub runs beside
-    # the terminal's.
-    bridge $g ${up}_SN 1 ${up}_DN 0
-    bridge $g ${up}_SP 1 ${up}_DP 0
-    trunk $g $lead_x {ch0 ch1 ch2} "" $via_y
-    trunk vss [expr {$slot + 5.6}] {ch1} "" [expr {$cap_bottom + 1.0}]
+    # Each switch's hold side runs on metal1 along the row centre, over its dummy, to the
+    # trunk, so no hold node stub runs beside the terminal's.
+    bridge $g ${up}_SN 1 ${up}_DN 1 $lead_x
+    bridge $g ${up}_SP 1 ${up}_DP 1 $lead_x
+    trunk $g $lead_x {ch0} "" $via_y
 }
 
 # J sources of A, B and C side by side, A and B in the middle, with a dummy at each end.
@@ -378,7 +427,7 @@ foreach name [array names dev] { wire_device $name }
 
 # guard tracks cover their cell's hold node track
 foreach cell {a b c} {
-    foreach {channel guard} {ch0 vss:guard ch1 vss:guard ch1 vss:guard_upper ch2 vss:guard} {
+    foreach {channel guard} {ch0 vss:guard} {
         lassign $extent($channel,g_$cell) low high
         touch_track $channel $guard [expr {$low}]
         touch_track $channel $guard [expr {$high + 0.3}]
