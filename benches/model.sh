@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Block runs for the real-number model at one corner and mismatch draw
+set -euo pipefail
+work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+ngspice=${MODEL_NGSPICE:-ngspice}
+
+python3 benches/model_deck.py > "$work/model_deck.sp"
+
+status=0
+"$ngspice" -b "$work/model_deck.sp" > "$work/model.log" 2>&1 || status=$?
+if [ "$status" -ne 0 ]; then
+    echo "ngspice exited with $status, see $work/model.log"
+    exit 1
+fi
+
+# ngspice can exit 0 after a failed analysis, so the deck ends with a marker that only a complete
+# run prints
+if grep -q -i -E '^error|timestep too small|analysis not completed|simulation\(s\) aborted' "$work/model.log"; then
+    echo "ngspice reported an error, see $work/model.log"
+    exit 1
+fi
+if ! grep -q '^model measures complete$' "$work/model.log"; then
+    grep '^check: ' "$work/model.log" || true
+    echo "the model measures did not all run, see $work/model.log"
+    exit 1
+fi
+
+# figures go out only once every one of them and every table has been found
+number='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
+figures=""
+for name in held_error_worst_na threshold_worst_na reference_na; do
+    line=$(grep -E "^$name = " "$work/model.log" || true)
+    count=$(grep -c -E "^$name = " "$work/model.log" || true)
+    if [ "$count" -ne 1 ] || ! printf '%s\n' "$line" | grep -q -x -E "$name = $number"; then
+        echo "no single number for $name in $work/model.log"
+        exit 1
+    fi
+    figures="$figures$line
+"
+done
+for table in model_cells.csv model_comparator.csv model_reference.csv; do
+    if [ ! -s "$work/$table" ]; then
+        echo "$table was not written"
+        exit 1
+    fi
+done
+printf '%s' "$figures"

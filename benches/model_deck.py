@@ -1,0 +1,183 @@
+"""Writes the model bench deck: the converter's phase sequence around nanoamp_core."""
+import os
+import sys
+
+CLOCK = 2.5e-6
+EDGE = 2e-9
+START = CLOCK
+REFERENCE = 512.0
+
+# routing as rtl/nanoamp_seq.sv sets it, for bit 0 ("input") and bits 1 to 7 ("residue")
+CONTROLS = ["sample_a", "sample_b", "sample_c", "a_in", "b_in", "dummy_in", "a_x", "b_x", "c_x",
+            "x_park", "a_sum", "b_sum", "c_sum", "a_park", "b_park", "c_park", "sum_park",
+            "cmp_in", "cmp_reset", "ref_on", "ref_dump", "clamp_on"]
+WAKE = {"sample_a", "sample_b", "sample_c", "cmp_reset", "dummy_in", "a_park", "b_park", "c_park",
+        "sum_park", "x_park", "ref_dump", "clamp_on"}
+
+# drivers of the bench, each with the control it follows
+DRIVEN = ["sample_a", "sample_b", "sample_c", "a_in", "b_in", "dummy_in", "a_x", "b_x", "c_x",
+          "x_park", "a_park", "b_park", "c_park", "cmp_in", "cmp_reset", "ref_on", "clamp_on"]
+SHARED = {"sum": ("a_sum", "b_sum"), "sum_park": ("sum", False), "c_sum": ("clamp_on", False),
+          "ref_dump": ("ref_on", False)}
+
+
+def controls(kind, phase, decision):
+    """Controls that are high in one phase (1 to 4) of a bit."""
+    first = kind == "input"
+    on = set()
+    if phase != 3:
+        on.add("cmp_reset")
+    if phase in (2, 3):
+        on.add("cmp_in")
+    if not (first and phase in (1, 2)):
+        on.add("dummy_in")
+    if first or phase in (3, 4):
+        on.add("x_park")
+    if phase != 4:
+        on.add("clamp_on")
+    if phase == 1:
+        on |= {"sample_a", "b_park", "sum_park", "ref_dump"}
+        on |= {"a_in", "c_park"} if first else {"a_x", "c_x"}
+    elif phase == 2:
+        on |= {"sample_b", "a_park", "sum_park", "ref_dump"}
+        on |= {"b_in", "c_park"} if first else {"b_x", "c_x"}
+    elif phase == 3:
+        on |= {"a_sum", "b_sum", "c_park", "ref_on"}
+    else:
+        on |= {"a_sum", "b_sum", "c_sum", "sample_c"}
+        on.add("ref_on" if decision else "ref_dump")
+    return on
+
+
+def nominal(sequence):
+    """Currents each cycle should carry: out of A and B, into C, and the net into bus_sum in P3."""
+    rows = []
+    held_c = 0.0
+    for kind, a, b, decision, role in sequence:
+        if kind == "residue":
+            a = b = held_c
+        net = a + b - REFERENCE
+        held_c = a + b - (REFERENCE if decision else 0.0)
+        rows.append({"kind": kind, "a": a, "b": b, "net": net, "c": held_c,
+                     "decision": decision, "role": role})
+
+    # tests are told apart by the two decisions before them
+    for k, row in enumerate(rows):
+        row["test"] = 0
+        row["history"] = -1
+        if row["role"] == "test":
+            row["test"] = 1 if row["net"] > 0 else -1
+            row["history"] = 2 * (rows[k - 2]["net"] > 0) + (rows[k - 1]["net"] > 0)
+    return rows
+
+
+def states(sequence):
+    out = [WAKE]
+    for kind, _, _, decision, _ in sequence:
+        for phase in (1, 2, 3, 4):
+            out.append(controls(kind, phase, decision))
+
+    # each shared driver needs the exact complement of its partner in every state
+    for state in out:
+        assert ("a_sum" in state) == ("b_sum" in state)
+        assert ("sum_park" in state) != ("a_sum" in state)
+        assert ("c_sum" in state) != ("clamp_on" in state)
+        assert ("ref_dump" in state) != ("ref_on" in state)
+    return out
+
+
+def pwl(levels):
+    """PWL text for a list of booleans, one a clock, with the dac_bridge's 2 ns edges."""
+    points = [(0.0, levels[0])]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            t = START + (n - 1) * CLOCK
+            points += [(t, levels[n - 1]), (t + EDGE, levels[n])]
+    return " ".join(f"{t:.6g} {'{vdd}' if level else '0'}" for t, level in points)
+
+
+def input_source(rows):
+    """iin steps 100 ns after the routing has let go, while the pin sits on the dummy or on B."""
+    first = next((r for r in rows if r["kind"] == "input"), None)
+    value = first["a"] if first else 0.0
+    points = [(0.0, value)]
+    for k, row in enumerate(rows):
+        if row["kind"] != "input":
+            continue
+        start = START + 4 * k * CLOCK
+        for t, target in ((start - CLOCK + 100e-9, row["a"]), (start + CLOCK + 100e-9, row["b"])):
+            if target != value and t > 0:
+                points += [(t, value), (t + 10e-9, target)]
+                value = target
+    return " ".join(f"{t:.6g} {i:.6g}n" for t, i in points)
+
+
+def control(rows, table, root):
+    """Control section: the sequence as vectors, then the measures."""
+    lines = [".control", f"let cycles = {len(rows)}", f"let start = {START:.6g}", f"let clock = {CLOCK:.6g}",
+             f'set tabledir = "{table}"']
+    for key in ("a", "b", "net", "c"):
+        values = " ".join(f"({r[key]:.6g})" for r in rows)
+        lines.append(f"compose nominal_{key} values {values}")
+    lines.append("compose residue values " + " ".join("1" if r["kind"] == "residue" else "0" for r in rows))
+    lines.append("compose reference_on values " + " ".join("1" if r["decision"] else "0" for r in rows))
+    lines.append("compose test values " + " ".join(f"({r['test']})" for r in rows))
+    lines.append("compose history values " + " ".join(f"({r['history']})" for r in rows))
+    with open(os.path.join(root, "benches", "model_measure.sp")) as handle:
+        lines.append(handle.read().rstrip())
+    return lines
+
+
+def deck(sequence, header, netlist, root, table):
+    rows = nominal(sequence)
+    levels = states(sequence)
+    lines = ["model: cell held errors, comparator thresholds and reference current for the real-number model",
+             f".include {header}", f".include {netlist}"]
+    with open(netlist) as handle:
+        if ".subckt nanoamp_core " not in handle.read().lower():
+            lines.append(f".include {root}/cells/nanoamp_core.spice")
+    lines.append(f".include {root}/benches/model.sp")
+
+    lines.append("")
+    lines.append("* phase controls")
+    for name in DRIVEN:
+        lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
+    lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
+    lines.append(f"IIN iin 0 pwl({input_source(rows)})")
+    stop = START + 4 * len(rows) * CLOCK
+    lines.append(f".tran 50n {stop:.6g}")
+    lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(bus_sum) v(cmp_reset_on) v(vdd)")
+
+    lines.append("")
+    lines += control(rows, table, root)
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# cycles: kind, A's and B's input in nA (input cycles), reference on in P4, role
+# Each test compares about +12 or -12 nA just after the two decisions it is filed under, the way
+# bits 1 to 7 compare: A and B take C's current over bus_x. The history cycle before it drives
+# the bus into a clamp and leaves C holding 256 +- 6 nA, so C is read after both clamps. After a
+# high clamp C holds that less the reference, so such a test carries three times the reference's
+# error. The last three cycles add C as a source and after a 1024 nA clamp, and the cells at the
+# ends of the range.
+SEQUENCE = [
+    ("input", 2, -512, 0, "lead"),
+    ("input", -1, 251, 0, "history"),
+    ("residue", 0, 0, 0, "test"),
+    ("input", 1024, -250, 1, "history"),
+    ("residue", 0, 0, 1, "test"),
+    ("input", 264, -2, 0, "history"),
+    ("residue", 0, 0, 1, "test"),
+    ("input", -250, 1012, 1, "history"),
+    ("residue", 0, 0, 1, "test"),
+    ("residue", 0, 0, 0, "range"),
+    ("input", 768, 768, 1, "range"),
+    ("residue", 0, 0, 1, "range"),
+]
+
+if __name__ == "__main__":
+    root = os.getcwd()
+    sys.stdout.write(deck(SEQUENCE, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root,
+                          os.environ["SIGNOFF_DIR"]))

@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# benches/model.sh against stored ngspice logs
+set -uo pipefail
+cd "$(dirname "$0")/.."
+cases=tests/cases/model
+work=build/tests/model
+failures=0
+
+# run_case NAME LOG STATUS NO_TABLES EXPECTED_EXIT EXPECTED_OUTPUT
+run_case() {
+    local name=$1 log=$2 status=$3 no_tables=$4 expected_exit=$5 expected=$6
+    rm -rf "$work/$name"
+    mkdir -p "$work/$name"
+    local output exit_code
+    output=$(SIGNOFF_DIR="$work/$name" SIGNOFF_HEADER="$cases/netlist.spice" \
+        SIGNOFF_NETLIST="$cases/netlist.spice" MODEL_NGSPICE="$cases/fake_ngspice.sh" \
+        FAKE_LOG="$cases/$log" FAKE_STATUS=$status FAKE_NO_TABLES=$no_tables \
+        benches/model.sh 2>&1)
+    exit_code=$?
+    local figures
+    figures=$(printf '%s\n' "$output" | grep -E '^[a-z_]+ = ' || true)
+    if [ "$exit_code" -ne "$expected_exit" ] || [ "$figures" != "$expected" ]; then
+        echo "FAIL $name: exit $exit_code, figures:"
+        printf '%s\n' "$figures"
+        failures=$((failures + 1))
+    else
+        echo "pass $name"
+    fi
+}
+
+complete="held_error_worst_na = 0.3587
+threshold_worst_na = 0.82
+reference_na = 514.803"
+
+run_case complete complete.log 0 "" 0 "$complete"
+run_case exponent exponent.log 0 "" 0 "held_error_worst_na = 0.3587
+threshold_worst_na = 8.2e-1
+reference_na = 514.803"
+run_case unfinished unfinished.log 0 "" 1 ""
+run_case garbled garbled.log 0 "" 1 ""
+run_case twice twice.log 0 "" 1 ""
+run_case no_reference no_reference.log 0 "" 1 ""
+run_case error error.log 0 "" 1 ""
+run_case ngspice_failed complete.log 1 "" 1 ""
+run_case no_tables complete.log 0 1 1 ""
+
+echo "$failures model bench cases failed"
+[ "$failures" -eq 0 ]
