@@ -7,7 +7,9 @@ ngspice=${MODEL_NGSPICE:-ngspice}
 python3 benches/model_deck.py > "$work/model_deck.sp"
 
 status=0
-"$ngspice" -b "$work/model_deck.sp" > "$work/model.log" 2>&1 || status=$?
+TIMEFORMAT="ngspice used %U s of CPU"
+{ time "$ngspice" -b "$work/model_deck.sp" > "$work/model.log" 2>&1 || status=$?; } 2> "$work/model_cpu.txt"
+cat "$work/model_cpu.txt"
 if [ "$status" -ne 0 ]; then
     echo "ngspice exited with $status, see $work/model.log"
     exit 1

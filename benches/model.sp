@@ -19,14 +19,12 @@ XD_sample_c sample_c sample_c_on sample_c_off vdd 0 sample_driver
 
 * routing drivers
 * Controls that the sequencer always sets as exact complements share one driver: the sums and
-* sum_park, the clamp and c_sum, and the reference's two steering switches.
+* sum_park, the clamp and c_sum, c_x and x_park, and the reference's two steering switches.
 XD_a_in a_in a_in_on a_in_off vdd 0 switch_driver
 XD_b_in b_in b_in_on b_in_off vdd 0 switch_driver
-XD_dummy_in dummy_in dummy_in_on dummy_in_off vdd 0 switch_driver
 XD_a_x a_x a_x_on a_x_off vdd 0 switch_driver
 XD_b_x b_x b_x_on b_x_off vdd 0 switch_driver
 XD_c_x c_x c_x_on c_x_off vdd 0 switch_driver
-XD_x_park x_park x_park_on x_park_off vdd 0 switch_driver
 XD_sum sum sum_on sum_off vdd 0 switch_driver
 XD_a_park a_park a_park_on a_park_off vdd 0 switch_driver
 XD_b_park b_park b_park_on b_park_off vdd 0 switch_driver
@@ -46,13 +44,12 @@ VM_B term_b node_b 0
 VM_C term_c node_c 0
 
 * routing
-XS_a_in node_a iin a_in_on a_in_off vdd 0 route_switch
-XS_b_in node_b iin b_in_on b_in_off vdd 0 route_switch
-XS_dummy_in dummy_term iin dummy_in_on dummy_in_off vdd 0 route_switch
+XS_a_in node_a iin_a a_in_on a_in_off vdd 0 route_switch
+XS_b_in node_b iin_b b_in_on b_in_off vdd 0 route_switch
 XS_a_x node_a bus_x a_x_on a_x_off vdd 0 route_switch
 XS_b_x node_b bus_x b_x_on b_x_off vdd 0 route_switch
 XS_c_x node_c bus_x c_x_on c_x_off vdd 0 route_switch
-XS_x_park bus_x park x_park_on x_park_off vdd 0 route_switch
+XS_x_park bus_x park c_x_off c_x_on vdd 0 route_switch
 XS_a_sum node_a bus_sum sum_on sum_off vdd 0 route_switch
 XS_b_sum node_b bus_sum sum_on sum_off vdd 0 route_switch
 XS_c_sum node_c bus_sum clamp_on_off clamp_on_on vdd 0 route_switch
@@ -68,8 +65,21 @@ XS_clamp_park clamp_node park clamp_on_off clamp_on_on vdd 0 route_switch
 VM_REF bus_sum ref_out 0
 VM_CLAMP clamp_node clamp_in 0
 
+* bench inputs
+* A and B take their bench currents from pins of their own, each parked on its own dummy load
+* while its cell does not sample it. In the converter A and B sample the same current in a bit,
+* and a shared pin here would have to jump at the start of B's phase.
+XS_dummy_a dummy_a iin_a a_in_off a_in_on vdd 0 route_switch
+XS_dummy_b dummy_b iin_b b_in_off b_in_on vdd 0 route_switch
+XDUMMY_A dummy_a vbp vbpc vbnc vdd vdd 0 dummy_load
+XDUMMY_B dummy_b vbp vbpc vbnc vdd vdd 0 dummy_load
+VIN_RETURN iin_return 0 0.72
+RIN_A iin_a iin_return 100meg
+CIN_A iin_a 0 1p
+RIN_B iin_b iin_return 100meg
+CIN_B iin_b 0 1p
+
 * loads
-XDUMMY dummy_term vbp vbpc vbnc vdd vdd 0 dummy_load
 XPARK park vbp vbpc vbnc vdd 0 park_load
 XCLAMP clamp_in vdd 0 vbp_aux vdd 0 bus_clamp
 
@@ -81,9 +91,5 @@ XCMP_LOAD_N cmp_seen cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.
 CW_bus_sum bus_sum 0 100f
 CW_bus_x bus_x 0 100f
 CW_park park 0 50f
-CW_iin iin 0 50f
-
-* bench input, 100 MOhm and 1 pF returned near the pin voltage
-RIN iin iin_return 100meg
-VIN_RETURN iin_return 0 0.72
-CIN iin 0 1p
+CW_iin_a iin_a 0 50f
+CW_iin_b iin_b 0 50f

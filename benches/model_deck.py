@@ -7,18 +7,14 @@ EDGE = 2e-9
 START = CLOCK
 REFERENCE = 512.0
 
-# routing as rtl/nanoamp_seq.sv sets it, for bit 0 ("input") and bits 1 to 7 ("residue")
-CONTROLS = ["sample_a", "sample_b", "sample_c", "a_in", "b_in", "dummy_in", "a_x", "b_x", "c_x",
-            "x_park", "a_sum", "b_sum", "c_sum", "a_park", "b_park", "c_park", "sum_park",
-            "cmp_in", "cmp_reset", "ref_on", "ref_dump", "clamp_on"]
+# routing as rtl/nanoamp_seq.sv sets it, in its wake state and for bit 0 ("input") and bits 1
+# to 7 ("residue")
 WAKE = {"sample_a", "sample_b", "sample_c", "cmp_reset", "dummy_in", "a_park", "b_park", "c_park",
         "sum_park", "x_park", "ref_dump", "clamp_on"}
 
 # drivers of the bench, each with the control it follows
-DRIVEN = ["sample_a", "sample_b", "sample_c", "a_in", "b_in", "dummy_in", "a_x", "b_x", "c_x",
-          "x_park", "a_park", "b_park", "c_park", "cmp_in", "cmp_reset", "ref_on", "clamp_on"]
-SHARED = {"sum": ("a_sum", "b_sum"), "sum_park": ("sum", False), "c_sum": ("clamp_on", False),
-          "ref_dump": ("ref_on", False)}
+DRIVEN = ["sample_a", "sample_b", "sample_c", "a_in", "b_in", "a_x", "b_x", "c_x", "a_park",
+          "b_park", "c_park", "cmp_in", "cmp_reset", "ref_on", "clamp_on"]
 
 
 def controls(kind, phase, decision):
@@ -83,6 +79,10 @@ def states(sequence):
         assert ("sum_park" in state) != ("a_sum" in state)
         assert ("c_sum" in state) != ("clamp_on" in state)
         assert ("ref_dump" in state) != ("ref_on" in state)
+        assert ("x_park" in state) != ("c_x" in state)
+
+        # each input pin parks on its own dummy exactly when the converter's pin is on its dummy
+        assert ("dummy_in" in state) != ("a_in" in state or "b_in" in state)
     return out
 
 
@@ -96,19 +96,17 @@ def pwl(levels):
     return " ".join(f"{t:.6g} {'{vdd}' if level else '0'}" for t, level in points)
 
 
-def input_source(rows):
-    """iin steps 100 ns after the routing has let go, while the pin sits on the dummy or on B."""
-    first = next((r for r in rows if r["kind"] == "input"), None)
-    value = first["a"] if first else 0.0
+def input_source(rows, cell):
+    """A's or B's bench current, which steps 100 ns after that cell's sampling phase ends."""
+    inputs = [(k, r[cell]) for k, r in enumerate(rows) if r["kind"] == "input"]
+    value = inputs[0][1] if inputs else 0.0
+    phase = 1 if cell == "a" else 2
     points = [(0.0, value)]
-    for k, row in enumerate(rows):
-        if row["kind"] != "input":
-            continue
-        start = START + 4 * k * CLOCK
-        for t, target in ((start - CLOCK + 100e-9, row["a"]), (start + CLOCK + 100e-9, row["b"])):
-            if target != value and t > 0:
-                points += [(t, value), (t + 10e-9, target)]
-                value = target
+    for (k, _), (_, target) in zip(inputs, inputs[1:]):
+        t = START + (4 * k + phase) * CLOCK + 100e-9
+        if target != value:
+            points += [(t, value), (t + 10e-9, target)]
+            value = target
     return " ".join(f"{t:.6g} {i:.6g}n" for t, i in points)
 
 
@@ -143,7 +141,8 @@ def deck(sequence, header, netlist, root, table):
     for name in DRIVEN:
         lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
     lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
-    lines.append(f"IIN iin 0 pwl({input_source(rows)})")
+    lines.append(f"IIN_A iin_a 0 pwl({input_source(rows, 'a')})")
+    lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, 'b')})")
     stop = START + 4 * len(rows) * CLOCK
     lines.append(f".tran 50n {stop:.6g}")
     lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(bus_sum) v(cmp_reset_on) v(vdd)")
@@ -156,21 +155,22 @@ def deck(sequence, header, netlist, root, table):
 
 
 # cycles: kind, A's and B's input in nA (input cycles), reference on in P4, role
-# Each test compares about +12 or -12 nA just after the two decisions it is filed under, the way
-# bits 1 to 7 compare: A and B take C's current over bus_x. The history cycle before it drives
-# the bus into a clamp and leaves C holding 256 +- 6 nA, so C is read after both clamps. After a
-# high clamp C holds that less the reference, so such a test carries three times the reference's
-# error. The last three cycles add C as a source and after a 1024 nA clamp, and the cells at the
-# ends of the range.
+# Each test compares a few nA from the threshold just after the two decisions it is filed under,
+# the way bits 1 to 7 compare: A and B take C's current over bus_x. The history cycle before it
+# drives the bus into a clamp and leaves C holding about 256 nA, so C is read after both clamps.
+# After a high clamp C holds that less the reference, so such a test carries three times the
+# reference's error, and the tests aim high of zero because the reference ran 0.1 to 5 nA high
+# in the mismatch draws at tt. The last three cycles add C as a source and after a 1024 nA
+# clamp, and the cells at the ends of the range.
 SEQUENCE = [
     ("input", 2, -512, 0, "lead"),
-    ("input", -1, 251, 0, "history"),
+    ("input", -1, 255, 0, "history"),
     ("residue", 0, 0, 0, "test"),
-    ("input", 1024, -250, 1, "history"),
+    ("input", 1024, -248, 1, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", 264, -2, 0, "history"),
+    ("input", 261, -2, 0, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", -250, 1012, 1, "history"),
+    ("input", -250, 1016, 1, "history"),
     ("residue", 0, 0, 1, "test"),
     ("residue", 0, 0, 0, "range"),
     ("input", 768, 768, 1, "range"),

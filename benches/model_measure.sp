@@ -83,6 +83,9 @@ while k < cycles
   let value = missing
   meas tran value find v(cmp) at=$&at
   let decision[k] = -1
+  if value > 1e29
+    let value = v(vdd)[0]/2
+  end
   if value < 0.3*v(vdd)[0]
     let decision[k] = 0
   end
@@ -164,7 +167,6 @@ while k < cycles
 end
 
 * every measure must have run
-let worst_missing = 0
 let k = 0
 while k < cycles
   let check = vector(8)

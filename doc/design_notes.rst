@@ -190,6 +190,31 @@ First frame after wake
    and the first conversion after wake lands about 0.1 nA lower than later ones (scratch probe,
    tt, three frames of 509 nA). It is well inside the 2 LSB of the wake rows.
 
+Model bench
+-----------
+
+Comparator tests fed from a held reference
+   The first sequence fed every comparator test from C, which after a high-clamp history holds
+   its sample less the reference, so the test's net current carried three times the
+   reference's error. On one mismatch draw at tt the tests meant for +6 nA came out at -3.3 and
+   -2.2 nA, and two of the four histories had no test above the threshold. The tests now aim
+   at 12 nA, and each threshold comes from its own test's bus swing at the decision edge, so a
+   test need not land on a given side (model bench, tt).
+
+Shared input pin for A and B
+   The first bench fed A and B from one pin, stepped to B's current as B's phase began, so the
+   pin and B's sampling loop had to move together within the phase. B's held error at 1012 nA
+   read -0.76 to -0.98 nA over the draws at tt, against -0.3 to -0.5 nA for A at 1024 nA, whose
+   pin had settled on the dummy beforehand. In the converter both cells sample the same current
+   in a bit. Each cell now has a pin of its own that settles on its own dummy, and B reads
+   -0.38 nA without mismatch and -0.31 nA on one mismatch draw (model bench, tt).
+
+Comparator kick as the reset opens
+   cmp goes high for 30 to 50 ns as the comparator's reset opens, in each of the four test
+   compares looked at, whichever way the bus then moves (model bench, tt). The sequencer reads
+   cmp at the end of P3, so the converter does not see it, but the model bench reads where cmp
+   sits against the bus only from 150 ns after the reset opens.
+
 Open failures
 -------------
 
