@@ -145,7 +145,7 @@ def deck(sequence, header, netlist, root, table):
     lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, 'b')})")
     stop = START + 4 * len(rows) * CLOCK
     lines.append(f".tran 50n {stop:.6g}")
-    lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(bus_sum) v(cmp_reset_on) v(vdd)")
+    lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(cmp_node) v(cmp_reset_on) v(vdd)")
 
     lines.append("")
     lines += control(rows, table, root)
@@ -159,18 +159,18 @@ def deck(sequence, header, netlist, root, table):
 # the way bits 1 to 7 compare: A and B take C's current over bus_x. The history cycle before it
 # drives the bus into a clamp and leaves C holding about 256 nA, so C is read after both clamps.
 # After a high clamp C holds that less the reference, so such a test carries three times the
-# reference's error, and the tests aim high of zero because the reference ran 0.1 to 5 nA high
-# in the mismatch draws at tt. The last three cycles add C as a source and after a 1024 nA
-# clamp, and the cells at the ends of the range.
+# reference's error, which reached 5 nA in the mismatch draws at tt. The tests aim at -8, +20,
+# +8 and -20 nA, so that one lands on each side for reference errors up to 6 nA. The last three
+# cycles add C as a source and after a 1024 nA clamp, and the cells at the ends of the range.
 SEQUENCE = [
     ("input", 2, -512, 0, "lead"),
-    ("input", -1, 255, 0, "history"),
+    ("input", -1, 253, 0, "history"),
     ("residue", 0, 0, 0, "test"),
-    ("input", 1024, -248, 1, "history"),
+    ("input", 1024, -246, 1, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", 261, -2, 0, "history"),
+    ("input", 262, -2, 0, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", -250, 1016, 1, "history"),
+    ("input", -250, 1008, 1, "history"),
     ("residue", 0, 0, 1, "test"),
     ("residue", 0, 0, 0, "range"),
     ("input", 768, 768, 1, "range"),

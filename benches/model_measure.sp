@@ -113,13 +113,14 @@ while k < cycles
   end
   let net[k] = into_a + into_b - into_reference
 
-  * bus swing seen by the comparator since its reset in P2
+  * swing at the comparator's input since its reset in P2, read on the core's cmp_node port
+  * because cmp_in follows bus_sum with a lag where the route switch conducts poorly
   let at = t2 - 10n
   let parked = missing
-  meas tran parked find v(bus_sum) at=$&at
+  meas tran parked find v(cmp_node) at=$&at
   let at = t3 - 10n
   let ending = missing
-  meas tran ending find v(bus_sum) at=$&at
+  meas tran ending find v(cmp_node) at=$&at
   if parked > 1e29 or ending > 1e29
     echo "check: cycle $&k: a bus voltage was not measured"
     let ok = 0
@@ -141,7 +142,7 @@ while k < cycles
       let ok = 0
     end
     let after = released + 150n
-    let bus_swing = v(bus_sum) - parked
+    let bus_swing = v(cmp_node) - parked
     let window = (time gt after) * (time lt t3)
     let high = window * (v(cmp) gt vh)
     let low = window * (v(cmp) lt vh)
@@ -159,7 +160,7 @@ while k < cycles
     end
     if turn > 0
       let level = missing
-      meas tran level find v(bus_sum) at=$&turn
+      meas tran level find v(cmp_node) at=$&turn
       let trip[k] = level - parked
     end
   end
@@ -260,7 +261,7 @@ while k < cycles
   let k = k + 1
 end
 
-* comparator trip on the bus
+* comparator trip against its input's parked voltage
 * Tests that turn late give it directly. Otherwise it lies between the highest swing seen with
 * cmp low and the lowest seen with it high, and half that gap is kept as its uncertainty.
 let trips = 0
@@ -294,7 +295,7 @@ end
 * The trip moves by up to a few hundred uV from one test to the next (0.4 mV at tt), which the
 * uncertainty absorbs.
 if bound_low > bound_high + 1m
-  echo "check: cmp does not follow the bus swing after the reset kick"
+  echo "check: cmp does not follow its input's swing after the reset kick"
   let ok = 0
 end
 if trips > 0
@@ -315,9 +316,9 @@ let trip_mv = trip_bus*1e3
 let spread_mv = trip_spread*1e3
 let low_mv = bound_low*1e3
 let high_mv = bound_high*1e3
-echo "comparator trip $&trip_mv mV +- $&spread_mv mV above the parked bus, $&trips late turns, bounds $&low_mv to $&high_mv mV"
+echo "comparator trip $&trip_mv mV +- $&spread_mv mV above its parked input, $&trips late turns, bounds $&low_mv to $&high_mv mV"
 
-* bus swing per nA of net current at the decision edge, fitted over the tests
+* input swing per nA of net current at the decision edge, fitted over the tests
 let tests = 0
 let net_sum = 0
 let swing_sum = 0
@@ -349,16 +350,17 @@ if variance < 1e-18
 end
 let slope = covariance/variance
 let slope_mv = slope*1e-6
-echo "bus swing $&slope_mv mV/nA at the decision edge"
+echo "input swing $&slope_mv mV/nA at the decision edge"
 if slope <= 0
-  echo "check: the bus does not rise with the net current"
+  echo "check: the comparator's input does not rise with the net current"
   let ok = 0
   let slope = 1
 end
 
 * threshold after each pair of decisions
-* The bus moves in proportion to the net current by the decision edge, so each test's own
-* swing, less the comparator's trip, gives how far its net current lies from the threshold.
+* The comparator's input moves in proportion to the net current into bus_sum by the decision
+* edge, so each test's own swing, less the trip, gives how far its net current lies from the
+* threshold. Thresholds are on the net current into bus_sum from A, B and the reference.
 set thresholds = "$tabledir/model_comparator.csv"
 echo "previous_decisions,threshold_na,uncertainty_na,test_net_na,test_swing_mv,decision" > $thresholds
 let worst_threshold = 0

@@ -224,3 +224,10 @@ Routing switches at 1.6 V and -40 C
    on at 1.6 V, so outputs do not settle: doubling reads 955 nA at ss_cold and 18 nA at sf_cold,
    and ss_cold converts every input to 0 or 128 (sign-off run). lvt devices with a longer channel,
    sized against the ff_hot leakage, are the next step.
+
+Reference current under mismatch
+   Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the
+   model bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
+   against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
+   for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
+   The spread has not been traced to a device yet.

@@ -100,7 +100,7 @@ def build(errors, offsets, references, undecided=None, inverted=False, early=Fal
     for name in ("a", "b", "c", "ref", "clamp"):
         lines.append(f"VM_{name.upper()} node_{name} 0 0")
         lines.append(f"I_{name.upper()} 0 node_{name} pwl({text(steps(current[name]), 'n')})")
-    lines.append(f"V_BUS bus_sum 0 pwl({text(bus)})")
+    lines.append(f"V_BUS cmp_node 0 pwl({text(bus)})")
     lines.append(f"V_CMP cmp 0 pwl({text(cmp)})")
     lines.append(f"V_RESET cmp_reset_on 0 pwl({text(reset)})")
     lines.append(f".tran 10n {stop:.9g}")
