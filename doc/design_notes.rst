@@ -197,9 +197,10 @@ Comparator tests fed from a held reference
    The first sequence fed every comparator test from C, which after a high-clamp history holds
    its sample less the reference, so the test's net current carried three times the
    reference's error. On one mismatch draw at tt the tests meant for +6 nA came out at -3.3 and
-   -2.2 nA, and two of the four histories had no test above the threshold. The tests now aim
-   at 12 nA, and each threshold comes from its own test's bus swing at the decision edge, so a
-   test need not land on a given side (model bench, tt).
+   -2.2 nA, and two of the four histories had no test above the threshold. Each threshold now
+   comes from its own test's swing at the comparator's input at the decision edge, so a test
+   need not land on a given side, and the tests aim at -8, +20, +8 and -20 nA so that at least
+   one lands on each side for reference errors up to 6 nA (model bench, tt).
 
 Shared input pin for A and B
    The first bench fed A and B from one pin, stepped to B's current as B's phase began, so the
@@ -213,7 +214,7 @@ Comparator kick as the reset opens
    cmp goes high for 30 to 50 ns as the comparator's reset opens, in each of the four test
    compares looked at, whichever way the bus then moves (model bench, tt). The sequencer reads
    cmp at the end of P3, so the converter does not see it, but the model bench reads where cmp
-   sits against the bus only from 150 ns after the reset opens.
+   sits against its input only from 150 ns after the reset opens.
 
 Open failures
 -------------
@@ -231,3 +232,11 @@ Reference current under mismatch
    against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
    for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
    The spread has not been traced to a device yet.
+
+Comparator history at ss_cold
+   At ss_cold the comparator's input swing at the decision edge follows the history cycle more
+   than the net current. On one draw a test of +7.3 nA after a low clamp swung cmp_node by
+   -18 mV and one of +22 nA after a high clamp by +122 mV, and the thresholds that this gives
+   run from -5.8 to +18.8 nA. On three of the five runs (no mismatch, draws 2 and 3) the trip
+   itself moved by 10 to 30 mV between tests, so the model bench gave no figures there. The
+   route switches above are the likely cause, which has not been checked.
