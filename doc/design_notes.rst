@@ -269,3 +269,47 @@ Comparator stubs crossing
    In the comparator's second half the PMOS gate stubs came down on the same x as the NMOS drain
    stubs going up, and the script's own spacing check found six metal2 clashes. The PMOS half
    now starts 1.1 um further right than the NMOS half.
+
+Mismatch bench
+--------------
+
+Comparator tests fed from a held reference
+   The first sequence fed every comparator test from C, which after a high-clamp history holds
+   its sample less the reference, so the test's net current carried three times the
+   reference's error. On one mismatch draw at tt the tests meant for +6 nA came out at -3.3 and
+   -2.2 nA, and two of the four histories had no test above the threshold. Each threshold now
+   comes from its own test's swing at the comparator's input at the decision edge, so a test
+   need not land on a given side, and the tests aim at -8, +20, +8 and -20 nA so that at least
+   one lands on each side for reference errors up to 6 nA (mismatch bench, tt).
+
+Shared input pin for A and B
+   The first bench fed A and B from one pin, stepped to B's current as B's phase began, so the
+   pin and B's sampling loop had to move together within the phase. B's held error at 1012 nA
+   read -0.76 to -0.98 nA over the draws at tt, against -0.3 to -0.5 nA for A at 1024 nA, whose
+   pin had settled on the dummy beforehand. In the converter both cells sample the same current
+   in a bit. Each cell now has a pin of its own that settles on its own dummy, and B reads
+   -0.38 nA without mismatch and -0.31 nA on one mismatch draw (mismatch bench, tt).
+
+Comparator kick as the reset opens
+   cmp goes high for 30 to 50 ns as the comparator's reset opens, in each of the four test
+   compares looked at, whichever way the bus then moves (mismatch bench, tt). The sequencer reads
+   cmp at the end of P3, so the converter does not see it, but the mismatch bench reads where cmp
+   sits against its input only from 150 ns after the reset opens.
+
+Open failures
+-------------
+
+Reference current under mismatch
+   Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the
+   mismatch bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
+   against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
+   for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
+   The spread has not been traced to a device yet.
+
+Comparator history at ss_cold
+   At ss_cold the comparator's input swing at the decision edge follows the history cycle more
+   than the net current. On one draw a test of +7.3 nA after a low clamp swung cmp_node by
+   -18 mV and one of +22 nA after a high clamp by +122 mV, and the thresholds that this gives
+   run from -5.8 to +18.8 nA. On three of the five runs (no mismatch, draws 2 and 3) the trip
+   itself moved by 10 to 30 mV between tests, so the mismatch bench gave no figures there. These
+   runs used the standard-Vt route switches that came before the lvt pair.
