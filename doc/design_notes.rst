@@ -269,3 +269,97 @@ Comparator stubs crossing
    In the comparator's second half the PMOS gate stubs came down on the same x as the NMOS drain
    stubs going up, and the script's own spacing check found six metal2 clashes. The PMOS half
    now starts 1.1 um further right than the NMOS half.
+
+Held current off on the extracted core
+   Once the converter's benches loaded the extracted core, hold read 2.007 nA at tt against
+   0.139 nA on the schematic. The error was about -1.1 nA with the terminal held at 0.66 V and
+   -2.0 nA at 0.865 V for every current, so it came from the hold node's wiring. Each hold node
+   coupled 0.29 fF and 0.42 fF to its two sampling clocks, and the 0.13 fF imbalance puts about
+   0.23 fC on the 1.3 pF node when the clocks switch. It also coupled 0.59 fF to its own
+   terminal, which moves after the sample.
+
+   Scratch extractions of single switches, and of the core with single shapes erased, showed
+   where the coupling sat. Metal1 over both strips of each switch gave 0.14 fF between its own
+   source and drain. The terminal's, J's and the booster's strip stubs crossed the hold node's
+   PMOS track, and the hold node trunk stood 1.6 um from one clock's trunk and 2.4 um from the
+   other's. The 12 um memory gate sat above the ch0 clock tracks and coupled 0.14 fF more to the
+   upper track than to the lower.
+
+   The layout script now routes the hold node as follows:
+
+   - Its trunk stands at the cell's right end, beside the switches, with a grounded line between
+     it and the next cell's terminal trunk. The capacitor moved right to sit over it.
+   - Each switch's hold side runs on metal1 along the row centre, over its dummy, to the trunk.
+     The hold node has no ch1 or ch2 track left, and its one ch0 track runs to the memory gate.
+   - The PMOS switch and dummy stand over the NMOS pair, and the PMOS switch's clock takes the
+     lower ch1 track, so each clock's two gate stubs pass the trunk alike and are equally long.
+   - The clocks' trunks moved into the gap between the cascode and the booster, so their tracks
+     no longer pass under the memory device. A grounded top track in ch0 screens the tracks
+     below from the memory gate.
+   - The switches are drawn without their unused top gate contact and with li1 only on their
+     strips, over one contact each. The terminal is contacted at the strip's top end and the
+     hold side below the channel centre, which brings each switch to about 0.04 fF. Their drawn
+     w and l are unchanged.
+
+   Cells B and C couple exactly as A does. Couplings are from
+   ``signoff extract signoff/nanoamp_core.toml`` and the errors from
+   ``signoff sim signoff/nanoamp.toml hold --corner C`` and ``doubling --corner C``, all on the
+   extracted core at commit 876420a. The before column is the layout at commit 9222f17, and the
+   schematic column holds the hold figures under Results.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+        - Schematic
+      * - sample_a to xa_g (fF)
+        - 0.293
+        - 0.314
+        -
+      * - sample_a_n to xa_g (fF)
+        - 0.422
+        - 0.306
+        -
+      * - term_a to xa_g (fF)
+        - 0.585
+        - 0.094
+        -
+      * - xa_x to xa_g (fF)
+        - 0.330
+        - 0.345
+        -
+      * - xa_nc to xa_g (fF)
+        - 0.221
+        - 0.130
+        -
+      * - xa_j to xa_g (fF)
+        - 0.177
+        - 0.054
+        -
+      * - held_error at tt (nA)
+        - 2.007
+        - 0.329
+        - 0.139
+      * - held_error at ss_cold (nA)
+        -
+        - 0.523
+        - 0.219
+      * - held_error at fs_hot (nA)
+        -
+        - 0.630
+        - 0.331
+      * - doubling_error at tt (nA)
+        - 0.92
+        - 0.456
+        -
+      * - doubling_error at fs_hot (nA)
+        -
+        - 1.620
+        -
+
+   The hold error that is left follows the terminal by about -0.9 nA/V at tt and -1.3 nA/V at
+   ss_cold (the small currents at the two window edges), and it grows with the held current, to
+   0.329 nA for 1024 nA sunk at the low edge (tt). Scaled from the first run's -4.4 nA/V at
+   0.585 fF, the terminal coupling would give about -0.7 nA/V of the slope at tt.
