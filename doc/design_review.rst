@@ -139,9 +139,10 @@ the design as it now stands.
      - convert; doubling (its phase sequence contains the C to A edge)
    * - 18
      - The rows that bind the extracted core are judged on the schematic.
-     - Not built yet. The drawn core gets its own configuration of kind analog with the held and
-       doubling rows, and the convert bench will load the extracted core.
-     - layout (listed in signoff/pending)
+     - The core is drawn, and every bench that instantiates nanoamp_core (convert, hold,
+       doubling, wake, ramp, power) simulates its extracted netlist. Its own configuration of
+       kind analog judges core_doubling on it with zero DRC errors and an LVS match.
+     - convert, hold, doubling, wake, ramp; core_doubling
 
 Review of the first landing
 ---------------------------

@@ -132,3 +132,145 @@ over the window.
      - 4.89
      - 0.70
      - 10.1
+
+Transfer sweep
+--------------
+
+``make transfer TRANSFER_FLAGS=--schematic`` at commit f335311, on the core's schematic with every
+other block as transistors and the sequencer in d_cosim. Each input's residue reaches either end of
+the range at some bit. The ideal code is floor(I / 2 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (nA)
+     - Ideal
+     - tt
+     - ss_cold
+   * - 1
+     - 0
+     - 0
+     - 0
+   * - 3
+     - 1
+     - 1
+     - 1
+   * - 255
+     - 127
+     - 127
+     - 127
+   * - 257
+     - 128
+     - 128
+     - 128
+   * - 341
+     - 170
+     - 170
+     - 170
+   * - 383
+     - 191
+     - 191
+     - 191
+   * - 385
+     - 192
+     - 192
+     - 192
+   * - 447
+     - 223
+     - 223
+     - 223
+   * - 479
+     - 239
+     - 239
+     - 239
+   * - 495
+     - 247
+     - 247
+     - 247
+   * - 503
+     - 251
+     - 251
+     - 251
+   * - 505
+     - 252
+     - 252
+     - 252
+   * - 507
+     - 253
+     - 253
+     - 253
+   * - 509
+     - 254
+     - 254
+     - 254
+   * - 511
+     - 255
+     - 255
+     - 255
+
+Every code is exact at both corners (transfer_error_lsb = 0 in all six decks). A first attempt ran
+the fifteen conversions in one deck and was stopped by its 60 minute limit at tt, so the sweep
+is now three decks of five.
+
+Crossings
+---------
+
+``make crossings`` at commit 01b0b1b ran each block's short benches once at the crossings of the
+specification's ranges that the five corners do not hold. hold and doubling ran on the extracted
+core, the loop and comparator benches on the cells' and the comparator's schematics. None of these
+runs is part of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.6 V, 85 C
+     - ss, 2.0 V, -40 C
+     - ss, 1.6 V, -40 C, res and cap low
+     - ff, 2.0 V, 85 C, res and cap high
+   * - held_error_na (limit 1)
+     - 0.340
+     - 0.433
+     - 0.612
+     - 0.283
+   * - doubling_error_na (limit 3)
+     - 0.615
+     - 0.363
+     - 1.732
+     - 0.459
+   * - phase_margin_deg (at least 45)
+     - 87.3
+     - 88.3
+     - 62.8
+     - 87.8
+   * - settle_us, bias start-up (limit 50)
+     - 23.8
+     - 10.9
+     - 37.1
+     - 12.1
+   * - ron_max_kohm, route switch
+     - 6.74
+     - 7.06
+     - 27.5
+     - 4.31
+   * - off_leak_pa, route switch
+     - 3.34
+     - 1.10
+     - 0.70
+     - 4.89
+   * - reference sink current (nA, low and high window edge)
+     - 512.6, 512.6
+     - 511.5, 511.7
+     - 511.4, 511.6
+     - 512.6, 512.7
+   * - comparator decision_errors, threshold_na
+     - 4, 8
+     - 2, 2
+     - 0, 1
+     - 0, 1
+
+Every row holds at the crossings. The comparator bench, which no row reads, gives 4 wrong
+decisions and a threshold of 8 nA at ff, 1.6 V, 85 C, and 2 wrong decisions and 2 nA at ss, 2.0 V,
+-40 C. Both crossings stand in signoff/pending with those figures. It was run at tt alone among
+the five corners (0 wrong decisions, 1 nA). The sampling switch reads 596 kOhm at the top of the
+hold node's range in the loop bench at ss with res and cap low, as at ss_cold.
