@@ -406,4 +406,6 @@ Comparator history at ss_cold
    -18 mV and one of +22 nA after a high clamp by +122 mV, and the thresholds that this gives
    run from -5.8 to +18.8 nA. On three of the five runs (no mismatch, draws 2 and 3) the trip
    itself moved by 10 to 30 mV between tests, so the mismatch bench gave no figures there. These
-   runs used the standard-Vt route switches that came before the lvt pair.
+   runs used the standard-Vt route switches that came before the lvt pair. With the lvt pair all
+   eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (mismatch bench on the
+   core's schematic, commit a06f533).

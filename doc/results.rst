@@ -274,3 +274,108 @@ decisions and a threshold of 8 nA at ff, 1.6 V, 85 C, and 2 wrong decisions and 
 -40 C. Both crossings stand in signoff/pending with those figures. It was run at tt alone among
 the five corners (0 wrong decisions, 1 nA). The sampling switch reads 596 kOhm at the top of the
 hold node's range in the loop bench at ss with res and cap low, as at ss_cold.
+
+Whole converter on the extracted core
+-------------------------------------
+
+The sign-off run of ``.ci/run`` at commit a06f533 simulated convert on the extracted core. Its
+figures differ from the schematic table above mostly in input_error_na, which carries the hold
+node's remaining wiring coupling. At ss_cold and sf_cold the run printed the codes but not the
+other figures (see bench_level_sentinels in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - codes for 341, 3 and 509 nA
+     - 170, 1, 254
+     - 170, 1, 254
+     - 170, 1, 254
+     - 170, 1, 254
+     - 170, 2, 254
+   * - clamp_p4_na
+     - 1.5e-14
+     - not printed
+     - 3.9e-10
+     - not printed
+     - 4.0e-7
+   * - wrong_decisions
+     - 0
+     - not printed
+     - 1
+     - not printed
+     - 0
+   * - input_error_na
+     - 0.627
+     - not printed
+     - 0.783
+     - not printed
+     - 1.305
+   * - term_min_v, term_max_v
+     - 0.666, 0.861
+     - not printed
+     - 0.635, 0.841
+     - not printed
+     - 0.678, 0.899
+
+The one wrong decision at ff_hot is at 509 nA, bit 6, where cmp read 1 with A + B - Iref at
+-14.0 nA. The residue chain of that frame (505.0, 496.7, 480.2, 447.1, 380.9 and 248.7 nA against
+506, 500, 488, 464, 416 and 320 nA) puts the input-referred error near -1.1 nA, so the wrong
+decision is what kept the code at 254.
+
+Mismatch bench
+--------------
+
+``signoff sim signoff/nanoamp.toml mismatch --corner C --schematic --samples 8`` at commit a06f533,
+on the core's schematic, because on the extracted core the bench's own consistency check fails (see
+signoff/pending). Each draw prints the worst held-current error of the three cells over the ladder,
+the worst comparator threshold over the four decision histories and the reference current, all in
+nA. No row reads these figures yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - 0.587, 1.675, 514.35
+     - 0.439, 3.475, 514.13
+     - 0.470, 1.114, 514.57
+   * - 2
+     - 0.430, 1.159, 512.25
+     - 0.306, 3.120, 511.73
+     - 0.343, 0.073, 512.73
+   * - 3
+     - 0.602, 0.878, 506.77
+     - 0.455, 4.265, 505.38
+     - 0.536, 0.500, 507.95
+   * - 4
+     - 0.670, 0.842, 512.14
+     - 0.497, 2.726, 511.61
+     - 0.688, 0.358, 512.63
+   * - 5
+     - 0.447, 0.893, 513.12
+     - 0.351, 2.870, 512.83
+     - 0.522, 0.235, 513.46
+   * - 6
+     - 0.654, 1.225, 512.32
+     - 0.443, 3.433, 511.81
+     - 0.539, 0.156, 512.79
+   * - 7
+     - 0.598, 1.124, 512.18
+     - 0.410, 3.300, 511.62
+     - 0.508, 0.149, 512.68
+   * - 8
+     - 0.483, 2.175, 517.17
+     - 0.343, 3.657, 517.72
+     - 0.349, 1.724, 516.95
+
+The reference spreads from 505.4 to 517.7 nA over the draws, which the model has to take draw by
+draw. The thresholds at ss_cold run 2.7 to 4.3 nA.

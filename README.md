@@ -33,38 +33,43 @@ terminal voltage the next cell samples at.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from a whole run of
-`signoff run signoff/nanoamp.toml` on these circuits, at the corner named. Rows that miss stand in
-`signoff/pending` with their reasons. Active power leaves out the sequencer, which runs as RTL in
-d_cosim, and power-down current leaves out the input current.
+The core (cells A, B, C and the comparator) is drawn by a short Magic script (`layout/nanoamp_core.tcl`)
+and passes DRC in the kit's KLayout deck and Magic's full rules, with an LVS match. Every bench that
+instantiates it simulates its extracted netlist, so the rows below that say so come from the
+extracted core with every other block as transistors. The loop bench breaks the cell open and runs
+its schematic. The figures are from one whole run of `.ci/run` on a clean clone (both sign-off
+configurations), at commit a06f533. Rows that miss stand in `signoff/pending` with their reasons.
+Active power leaves out the sequencer, which runs as RTL in d_cosim, and power-down current leaves
+out the input current.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| codes (LSB from ideal, worst of 341, 3, 509 nA) | 0 at tt, 2 elsewhere | 0 (170, 1, 254) | 1 (169, 1, 253) | 1 (170, 1, 253) | 0 | 0 |
-| held_error_na | 1 | 0.144 | 0.282 | 0.125 | 0.453 | 0.354 |
-| doubling_error_na | 3 | 1.86 | 955 | 0.31 | 17.5 | 0.47 |
-| phase_margin_deg (sampling loop) | at least 45 | 88.6 | 82.6 | 87.4 | 88.2 | 87.5 |
-| settle_us (bias start-up) | 50 | 14.4 | 21.2 | 9.3 | 23.5 | 18.7 |
-| wake_us after power-down | 200 | 156 | 156 | 156 | 156 | 156 |
-| wake_us after a 100 us supply ramp | 200 | 156 | 156 | 156 | 156 | 156 |
-| active_uw at 256 nA | 70 | 39.2 | | | | |
-| power_down_na | 100 | 5.4 | | | | |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| codes (LSB from ideal, worst of 341, 3, 509 nA) | extracted core | 0 at tt, 2 elsewhere | 0 (170, 1, 254) | 0 | 0 | 0 | 1 (170, 2, 254) |
+| held_error_na | extracted core | 1 | 0.329 | 0.523 | 0.320 | 0.414 | 0.630 |
+| doubling_error_na | extracted core | 3 | 0.456 | 1.448 | 0.475 | 0.454 | 1.620 |
+| core_doubling (own configuration) | extracted core | 3 | 0.456 | 1.448 | 0.475 | 0.454 | 1.620 |
+| phase_margin_deg (sampling loop) | cell schematic | at least 45 | 88.6 | 65.0 | 87.4 | 88.2 | 87.4 |
+| settle_us (bias start-up) | schematic | 50 | 14.4 | 21.2 | 9.3 | 23.5 | 18.7 |
+| wake_us after power-down | extracted core | 200 | 156 | 156 | 156 | 156 | 156 |
+| wake_us after a 100 us supply ramp | extracted core | 200 | 156 | 156 | 156 | 156 | 156 |
+| active_uw at 256 nA | extracted core | 70 | 39.4 | | | | |
+| power_down_na | extracted core | 100 | 5.4 | | | | |
 
-The sequencer's reset test in Icarus finds no unknown output. The real-number model, the
-sequencer's flow and the drawn core are not built yet, so their rows are open. The doubling bench
-misses at ss_cold and sf_cold, where the standard-Vt routing switches barely conduct in the middle
-of the terminal window at 1.6 V and -40 C. The whole converter still converts within 1 LSB there.
+The drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold
+node trunk stopped short so that every hold capacitor floats, is caught. The core takes 14,925 um2 and 934 fF of wiring
+capacitance.
 
-At tt a scratch copy of the converter with a zero-volt meter on every cell terminal puts the
-effective input at 508.5, 340.8 and 3.3 nA for 509, 341 and 3 nA (second frame after wake, the
-pin returned to 0.722 V, 1 mV below the benches' value). The largest single term is the pin,
-whose 100 MOhm source loses 0.33 nA at 509 nA and gains 0.29 nA at 3 nA against its return at
-the pin's voltage with 256 nA.
+The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
+sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
+at tt and ss_cold (every one of fifteen codes exact), the crossings of the specification's ranges
+and the mismatch bench's per-draw figures are in `doc/results.rst`.
+
+![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
 ## Getting started
 
-The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: the test command
+The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: the test command
 ends in `signoff run`, and only a run whose last line reads SIGNOFF PASS is signed off. A run that
 ends SIGNOFF OPEN still has rows on `signoff/pending`.
 
@@ -81,7 +86,9 @@ make test
 ```
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
-clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner.
+clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
+draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
+`make crossings` and `make mismatch`.
 
 ## Repository
 
@@ -89,7 +96,8 @@ clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner.
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the sequencer's reset test |
+| benches/ | ngspice testbenches, the mismatch bench and the sequencer's reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the sequencer's testbenches |
-| doc/ | design review and design notes |
+| layout/ | the core's layout script and its picture's generator |
+| doc/ | design review, design notes, results and the layout picture |
