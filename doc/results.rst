@@ -377,5 +377,38 @@ nA. No row reads these figures yet.
      - 0.343, 3.657, 517.72
      - 0.349, 1.724, 516.95
 
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - sf_cold
+     - fs_hot
+   * - 1
+     - 0.377, 3.551, 514.59
+     - 0.947, 2.062, 514.12
+   * - 2
+     - 0.331, 3.050, 512.16
+     - 0.702, 1.454, 512.29
+   * - 3
+     - 0.419, 4.370, 505.74
+     - 1.089, 2.202, 507.53
+   * - 4
+     - 0.466, 2.483, 512.04
+     - 1.148, 1.331, 512.19
+   * - 5
+     - 0.347, 2.584, 513.24
+     - 0.721, 1.483, 513.03
+   * - 6
+     - 0.458, 2.778, 512.24
+     - 0.920, 1.951, 512.36
+   * - 7
+     - 0.381, 3.145, 512.06
+     - 0.897, 1.621, 512.24
+   * - 8
+     - no figures (the comparator's trip was not bracketed)
+     - 0.732, 1.845, 516.52
+
 The reference spreads from 505.4 to 517.7 nA over the draws, which the model has to take draw by
-draw. The thresholds at ss_cold run 2.7 to 4.3 nA.
+draw. The thresholds at the cold corners run 2.5 to 4.4 nA. At fs_hot two draws hold a cell more
+than 1 nA off (1.089 and 1.148 nA), which the held_error row, judged without mismatch, does not
+see.
