@@ -212,11 +212,11 @@ current and the sign of its vds, so no element is added to the macro.
 Review of the clamp routing and the lvt switches
 ------------------------------------------------
 
-The repairs above changed the bus structure, so the changed plan and its netlists went to a fresh
-reader, who worked each change through the converter with zero-volt meters in a scratch copy
-(509 nA at tt, ss_cold, fs_hot and ff_hot, 3 nA at sf_cold, one frame from reset). It found no
-fault that it could show. It read the following cases and their figures, which the benches named
-now cover.
+The repairs above changed the bus structure, so the changed plan and its netlists were read again
+by a review with no part in the repairs, which worked each change through the converter with
+zero-volt meters in a scratch copy (509 nA at tt, ss_cold, fs_hot and ff_hot, 3 nA at sf_cold, one
+frame from reset). No fault could be shown. The cases below were worked with their figures, and
+the benches named now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -246,5 +246,5 @@ now cover.
        wait holding about zero and C overwrites its value in bit 0's P4.
      - wake; convert
 
-The reader did not run an out-of-range residue, a second frame, power-down in mid-frame, a supply
+The review did not run an out-of-range residue, a second frame, power-down in mid-frame, a supply
 ramp or the extracted core.
