@@ -49,7 +49,7 @@ Xd d vbp vbpc vbnc vdd vdd 0 dummy_load
 
 * one core, each cell on its own sampling driver as in the macro, comparator held in reset
 * The meters between each terminal (t) and its test point (b) sit in the top level.
-.subckt hold_core ta tb tc ba bb bc edge_a edge_b edge_c ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd
+.subckt hold_core ta tb tc ba bb bc edge ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd
 + current_a=0 current_b=0 current_c=0
 XCORE ta tb tc sa_on sa_off sb_on sb_off sc_on sc_off ret vdd 0 cmp vbp vbpc vbp_aux vbn_cmp vbp_cmp vdd 0 nanoamp_core
 XDA s sa_on sa_off vdd 0 sample_driver
@@ -57,28 +57,28 @@ XDB s sb_on sb_off vdd 0 sample_driver
 XDC s sc_on sc_off vdd 0 sample_driver
 XDR s ron ronb vdd 0 switch_driver
 XDE e eon eonb vdd 0 switch_driver
-XPA ba edge_a ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_a}
-XPB bb edge_b ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_b}
-XPC bc edge_c ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_c}
+XPA ba edge ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_a}
+XPB bb edge ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_b}
+XPC bc edge ret ron ronb eon eonb vbp vbpc vbnc vdd hold_point current={current_c}
 .ends hold_core
 
 * ladder from 2 to 1024 nA, sunk (positive) and sourced, at both window edges
 * points 1 to 12 hold into the low edge, 13 to 24 into the high edge
-XH1 t1 t2 t3 b1 b2 b3 elo elo elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH1 t1 t2 t3 b1 b2 b3 elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=2n current_b=8n current_c=32n
-XH2 t4 t5 t6 b4 b5 b6 elo elo elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH2 t4 t5 t6 b4 b5 b6 elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=128n current_b=512n current_c=1024n
-XH3 t7 t8 t9 b7 b8 b9 elo elo elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH3 t7 t8 t9 b7 b8 b9 elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=-2n current_b=-8n current_c=-32n
-XH4 t10 t11 t12 b10 b11 b12 elo elo elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH4 t10 t11 t12 b10 b11 b12 elo ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=-128n current_b=-512n current_c=-1024n
-XH5 t13 t14 t15 b13 b14 b15 ehi ehi ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH5 t13 t14 t15 b13 b14 b15 ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=2n current_b=8n current_c=32n
-XH6 t16 t17 t18 b16 b17 b18 ehi ehi ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH6 t16 t17 t18 b16 b17 b18 ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=128n current_b=512n current_c=1024n
-XH7 t19 t20 t21 b19 b20 b21 ehi ehi ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH7 t19 t20 t21 b19 b20 b21 ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=-2n current_b=-8n current_c=-32n
-XH8 t22 t23 t24 b22 b23 b24 ehi ehi ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
+XH8 t22 t23 t24 b22 b23 b24 ehi ret s e vbp vbpc vbnc vbp_aux vbn_cmp vbp_cmp vdd hold_core
 + current_a=-128n current_b=-512n current_c=-1024n
 
 * terminal meters
