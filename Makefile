@@ -83,7 +83,7 @@ bench: cosim layout
 
 # route switch on-resistance and off-current at every corner
 SWITCH_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-switch:
+switch: layout
 	@for corner in $(SWITCH_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out build/signoff/switch_$$corner || exit 1; \
 	done
