@@ -51,9 +51,9 @@ while n < 3
   let code = 0
   let bit = 0
   while bit < 8
-    let level = -1
+    let level = -100
     meas tran level find v(code$&bit) at=$&tread
-    if level < 0
+    if level < -50
       let missing = 1
     end
     if level > vh
@@ -73,38 +73,12 @@ if missing = 0
   echo "code_error_lsb = $&worst"
 end
 
-* cmp inside the bridge's unknown band at a decision edge
+* frames
 * The first frame ends at the clock edge that raises valid. Its start cannot come from sample_a,
 * which is already high through the wake wait.
 let tfirst = 0
 meas tran tfirst when v(valid)=$&vh rise=1
 let frame_start = 1.25u + 2.5u*floor((tfirst - 1.25u)/2.5u) - 90u
-let unknown = 0
-let unread = 0
-let f = 0
-while f < 3
-  let k = 0
-  while k < 8
-    let tedge = frame_start + 90u*f + (7 + 4*k)*2.5u - 2n
-    let vcmp = -1
-    meas tran vcmp find v(cmp) at=$&tedge
-    if vcmp < 0
-      let unread = 1
-    end
-    if vcmp > vlow
-      if vcmp < vhigh
-        let unknown = unknown + 1
-      end
-    end
-    let k = k + 1
-  end
-  let f = f + 1
-end
-if tfirst > 0
-  if unread = 0
-    echo "cmp_unknown_edges = $&unknown"
-  end
-end
 
 * currents leaving each terminal into bus_sum, and the reference's sink current
 * BSIM4 reports id as a magnitude. An NMOS's vds is vd - vs, a PMOS's is vs - vd.
@@ -123,6 +97,9 @@ let pin[1] = 3n
 let pin[2] = 509n
 
 * per bit at the end of P3 and P4, and each clock's end for the terminal extremes
+* A decision edge with cmp inside the bridge's unknown band counts as unknown.
+let unknown = 0
+let unread_cmp = 0
 let clamp_worst = 0
 let wrong = 0
 let input_worst = 0
@@ -139,7 +116,7 @@ while f < 3
     let b_p3 = 1
     let net_p3 = 1
     let clamp_p4 = -1
-    let decision = -1
+    let decision = -100
     meas tran a_p3 find ia at=$&tp3
     meas tran b_p3 find ib at=$&tp3
     meas tran net_p3 find inet at=$&tp3
@@ -157,8 +134,13 @@ while f < 3
     if b_p3 = 1
       let unread = 1
     end
-    if decision < 0
-      let unread = 1
+    if decision < -50
+      let unread_cmp = 1
+    end
+    if decision > vlow
+      if decision < vhigh
+        let unknown = unknown + 1
+      end
     end
     if clamp_p4 > clamp_worst
       let clamp_worst = clamp_p4
@@ -201,7 +183,10 @@ while f < 3
   let f = f + 1
 end
 if tfirst > 0
-  if unread = 0
+  if unread_cmp = 0
+    echo "cmp_unknown_edges = $&unknown"
+  end
+  if unread + unread_cmp = 0
     let clamp_na = clamp_worst*1e9
     let input_na = input_worst*1e9
     echo "clamp_p4_na = $&clamp_na"

@@ -34,9 +34,9 @@ while pulse < 4
     let unread = 0
     let bit = 0
     while bit < 8
-      let level = -1
+      let level = -100
       meas tran level find v(code$&bit) at=$&tread
-      if level < 0
+      if level < -50
         let unread = 1
       end
       if level > vh

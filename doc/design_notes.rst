@@ -197,6 +197,14 @@ Decision edges read in the wake wait
    placed from the clock edge that raises the first valid. The same run (tt) reads 0 unknown
    edges.
 
+Low outputs taken for failed reads
+   convert, wake, ramp and the transfer decks started each read of a digital output at -1 and
+   took any value below 0 as a measure that did not run. A settled low output can read slightly
+   negative, and in the sign-off run at ss_cold cmp read -7.6e-8 V at one decision edge, so
+   convert printed its codes there but none of its other figures (sf_cold likewise). The reads now
+   start at -100 and count as failed below -50. convert also reads cmp once per decision edge,
+   for both the unknown-band count and the wrong-decision count, where it read it twice.
+
 Clamp on the bus in the doubling bench's output phase
    The doubling bench's slice kept the bus clamp on bus_sum through its output phase, which the
    converter no longer does. In the compare phase before it the clamp sinks all of A's and B's

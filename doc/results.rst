@@ -280,8 +280,11 @@ Whole converter on the extracted core
 
 The sign-off run of ``.ci/run`` at commit a06f533 simulated convert on the extracted core. Its
 figures differ from the schematic table above mostly in input_error_na, which carries the hold
-node's remaining wiring coupling. At ss_cold and sf_cold the run printed the codes but not the
-other figures (see bench_level_sentinels in signoff/pending).
+node's remaining wiring coupling. At ss_cold and sf_cold that run printed the codes but not the
+other figures, because a low cmp read of -7.6e-8 V was taken for a failed measure. Those two
+columns come from ``signoff sim signoff/nanoamp.toml convert --corner C`` once the bench was
+mended (commit 5 below a06f533, the same circuit and layout), and the same run at tt repeats the
+sign-off's tt figures exactly.
 
 .. list-table::
    :header-rows: 1
@@ -300,27 +303,27 @@ other figures (see bench_level_sentinels in signoff/pending).
      - 170, 2, 254
    * - clamp_p4_na
      - 1.5e-14
-     - not printed
+     - 2.5e-20
      - 3.9e-10
-     - not printed
+     - 3.1e-18
      - 4.0e-7
    * - wrong_decisions
      - 0
-     - not printed
+     - 0
      - 1
-     - not printed
+     - 0
      - 0
    * - input_error_na
      - 0.627
-     - not printed
+     - 0.753
      - 0.783
-     - not printed
+     - 1.303
      - 1.305
    * - term_min_v, term_max_v
      - 0.666, 0.861
-     - not printed
+     - 0.687, 0.923
      - 0.635, 0.841
-     - not printed
+     - 0.643, 0.927
      - 0.678, 0.899
 
 The one wrong decision at ff_hot is at 509 nA, bit 6, where cmp read 1 with A + B - Iref at
