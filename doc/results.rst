@@ -210,7 +210,9 @@ the range at some bit. The ideal code is floor(I / 2 nA).
 
 Every code is exact at both corners (transfer_error_lsb = 0 in all six decks). A first attempt ran
 the fifteen conversions in one deck and was stopped by its 60 minute limit at tt, so the sweep
-is now three decks of five.
+is now three decks of five, which since share one body and differ only in their five inputs.
+The third deck (503 to 511 nA) at tt on the extracted core, after that change, also gives every
+code exactly.
 
 Crossings
 ---------
@@ -283,7 +285,7 @@ figures differ from the schematic table above mostly in input_error_na, which ca
 node's remaining wiring coupling. At ss_cold and sf_cold that run printed the codes but not the
 other figures, because a low cmp read of -7.6e-8 V was taken for a failed measure. Those two
 columns come from ``signoff sim signoff/nanoamp.toml convert --corner C`` once the bench was
-mended (commit 5 below a06f533, the same circuit and layout), and the same run at tt repeats the
+mended (commit 38abdaf, the same circuit and layout), and the same run at tt repeats the
 sign-off's tt figures exactly.
 
 .. list-table::
