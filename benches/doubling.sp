@@ -148,7 +148,8 @@ VOUT512 meter512 load512 0
 XRECV512 load512 vbp vbpc vbnc vdd 0 park_load
 XSLICE512 into512 meter512 vbp vbpc vbnc vbn_cmp vbp_cmp vbp_aux vdd sample_a_on sample_a_off sample_b_on sample_b_off sample_c_on sample_c_off c_src_on c_src_off a_x_on a_x_off b_x_on b_x_off c_x_on c_x_off x_park_on x_park_off a_sum_on a_sum_off b_sum_on b_sum_off sum_out_on sum_out_off a_park_on a_park_off b_park_on b_park_off c_park_on c_park_off sum_park_on sum_park_off cmp_in_on cmp_in_off cmp_reset_on cmp_reset_off clamp_on_on clamp_on_off doubling_slice
 
-.tran 10n 63u
+* A 50 ns step limit moved the figures by at most 0.04 nA against 5 and 10 ns at tt, extracted
+.tran 10n 63u 0 50n
 .save i(VIN2) i(VOUT2) i(VIN8) i(VOUT8) i(VIN32) i(VOUT32) i(VIN128) i(VOUT128) i(VIN256) i(VOUT256) i(VIN512) i(VOUT512)
 
 .control
