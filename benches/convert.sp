@@ -14,7 +14,7 @@ Vpd pd 0 0
 * input steps land mid-frame, after both sampling phases
 IIN iin 0 pwl(0 341n 116.25u 341n 116.35u 3n 206.25u 3n 206.35u 509n)
 
-.tran 20n 345u
+.tran 20n 345u 0 50n
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cmp) v(vdd)
 
 * device currents on bus_sum, read from each switch's drain current and the sign of its vds

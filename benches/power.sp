@@ -13,7 +13,7 @@ Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 Vpd pd 0 pwl(0 0 255u 0 255.01u {vdd})
 IIN iin 0 256n
 
-.tran 20n 360u
+.tran 20n 360u 0 50n
 .save v(vdd) i(Vdd) v(iin) v(iref) v(sample_a) v(iin_return)
 
 .control
