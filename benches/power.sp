@@ -9,11 +9,11 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)
 Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 
-* active through two frames, powered down from 255 us
-Vpd pd 0 pwl(0 0 255u 0 255.01u {vdd})
+* active through two frames, powered down from 195 us
+Vpd pd 0 pwl(0 0 195u 0 195.01u {vdd})
 IIN iin 0 256n
 
-.tran 20n 360u 0 50n
+.tran 20n 300u 0 50n
 .save v(vdd) i(Vdd) v(iin) v(iref) v(sample_a) v(iin_return)
 
 .control
@@ -32,10 +32,10 @@ let active_uw = -iactive*vsupply*1e6
 echo "active_uw = $&active_uw"
 
 * power-down window, after the bias has decayed
-meas tran idown avg i(Vdd) from=320u to=355u
-meas tran vin_down avg v(iin) from=320u to=355u
-meas tran vref_down avg v(iref) from=320u to=355u
-meas tran vreturn avg v(iin_return) from=320u to=355u
+meas tran idown avg i(Vdd) from=260u to=295u
+meas tran vin_down avg v(iin) from=260u to=295u
+meas tran vref_down avg v(iref) from=260u to=295u
+meas tran vreturn avg v(iin_return) from=260u to=295u
 let input_na = 256 + (vin_down - vreturn)*10
 let supply_na = -idown*1e9
 let shift_in = abs(vin_down - vin_active)
