@@ -398,6 +398,19 @@ Comparator kick as the reset opens
    cmp at the end of P3, so the converter does not see it, but the mismatch bench reads where cmp
    sits against its input only from 150 ns after the reset opens.
 
+Benches
+-------
+
+Sign-off over its time
+   The first whole sign-off with the extracted core took 248 CPU minutes, against about 150. The
+   extracted core made every converter bench about 1.7 times slower, and doubling ran in three
+   places (its row, core_doubling and the planted fault). The benches now use KLU, which left
+   the doubling figures within 0.003 nA and cut its run by 30% at tt. A 50 ns step limit moved
+   doubling by at most 0.04 nA against 5 and 10 ns and cut it by a further two thirds, and left
+   convert, wake, ramp and power at tt unchanged. Wake and ramp stop once they have read their
+   first good code, and power goes down as soon as its active frame has been read. Reltol stays at
+   1e-4, because 1e-3 moved doubling at 2 nA by 0.15 nA.
+
 Open failures
 -------------
 
