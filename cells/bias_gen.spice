@@ -31,7 +31,9 @@ XMJ12A jsum vnref jmid12 vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 
 XMJ12B jmid12 vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMJEN jdiode pdb jsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * exact copy of the cells' J source and cascode, diode-connected through the cascode
-XMJS jcas jdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two w=1 l=4 units, the J unit of every device on vbp
+XMJS1 jcas jdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJS2 jcas jdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJC jdiode vbpc jcas vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * J cascode gate
@@ -154,7 +156,8 @@ XMNCEN ncen pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * vbnc
 * replica of the cell's cascode over a diode on one J copy, so the memory keeps about 0.5 V
 * of Vds at every corner
-XMBC vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBC1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBC2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBCD1 vbnc vbnc bc1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMBCD2 bc1 bc1 bcen vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=6 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XMBCEN bcen pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

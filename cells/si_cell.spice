@@ -2,7 +2,10 @@
 .subckt si_cell t s sb vbp vbpc vbp_aux vdd vss
 
 * J source and cascode
-XJ j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every pfet on vbp is built from this w=1 l=4 unit, so the models' narrow-width effect (24%
+* more current per width than w=2) leaves each copy at J and the units can be interleaved.
+XJ1 j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ2 j vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The cascode is wide so that its Vgs stays low, which keeps the J source saturated at 1.6 V and
 * -40 C, where vbpc bottoms out near vss.
 XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -293,7 +293,7 @@ set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 set cell_x(a) 0.0
 set cell_x(b) 40.0
-set cell_x(c) 117.0
+set cell_x(c) 135.0
 set j_array_x 80.0
 set corridor 7.0
 
@@ -358,22 +358,27 @@ foreach cell {a b c} {
     trunk $g $lead_x {ch0} "" $via_y
 }
 
-# J sources of A, B and C side by side, A and B in the middle, with a dummy at each end.
-# Their match sets how closely A's and B's terminal voltages agree when their outputs are
-# summed. Each source stays one w=2 um device, because the models give a w=1 um half about
-# 24% more current per width at 1.5 uA (tt), which would move J off the bias generator's
-# w=2 um mirror, so a split common-centroid pair is not drawn.
-set j_devices [list [list JDL $pfet 2 4 1 {vdd vdd} vdd]]
-foreach cell {c a b} {
-    lappend j_devices [list J[string toupper $cell] $pfet 2 4 1 [list vdd j_$cell] vbp]
+# J sources of A, B and C
+# Each cell samples and gives out through its own J source, so J mismatch between the cells
+# cancels to first order. What is left is second order. A cell whose J is off holds its memory
+# at another gate voltage, so A and B sample at different terminal voltages, inject different
+# channel charge, and lose different amounts to output resistance when bus_sum takes both to one
+# voltage in P3. C samples that sum, so its J joins the pattern too. We draw each source as its
+# two w=1 l=4 units in the row C A B B A C, between dummies, so that the three share one centroid
+# and a gradient along the row leaves them equal. Every other pfet on vbp is built from the same
+# unit, because the models give a w=1 device 24% more current per width than a w=2 one.
+set j_devices [list [list JDL $pfet 1 4 1 {vdd vdd} vdd]]
+foreach {cell unit} {c 1 a 1 b 1 b 2 a 2 c 2} {
+    lappend j_devices [list J[string toupper $cell]$unit $pfet 1 4 1 [list vdd j_$cell] vbp]
 }
-lappend j_devices [list JDR $pfet 2 4 1 {vdd vdd} vdd]
+lappend j_devices [list JDR $pfet 1 4 1 {vdd vdd} vdd]
 place_row p $j_array_x $j_devices
 
 # Comparator
-# The two stages' current sources sit side by side between dummies in each row, and stay
-# whole for the same reason as the J sources.
-set cmp_x 157.0
+# The two stages' current sources need no matching. Each stage is zeroed by its own reset
+# through its coupling capacitor, and neither stage's current is ever compared with the other's.
+# They sit side by side between dummies in each row as whole devices.
+set cmp_x 175.0
 set second [expr {$cmp_x + 34.6}]
 place_row n [expr {$cmp_x + 5.4}] [list \
     [list NDL $nfet 1 4 1 {vss vss} vss] \
