@@ -2,6 +2,7 @@
 .subckt park_load t vbp vbpc vbnc vdd vss
 
 * Three cell replicas in parallel. Up to three parked terminals of about 1 uA each land here, and a single replica would leave the window below -0.5 uA.
+* Each J source is two w=1 l=4 units, the J unit of the cell.
 
 * replica a
 XJA1 ja vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

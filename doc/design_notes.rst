@@ -257,8 +257,21 @@ Split sources off the mirror
    the comparator's sources likewise. The models give a w=1 um half about 24% more current per
    width than the w=2 um device at 1.5 uA (scratch deck, tt), so J no longer copied the bias
    generator's w=2 um mirror and C's input current read 1.92 nA instead of 2.41 nA for the
-   2 nA source (doubling, extracted, tt). Each source is now one whole device, placed beside the
-   others with a dummy at each end of the row.
+   2 nA source (doubling, extracted, tt). For a while each source went back to one whole device,
+   placed beside the others between dummies.
+
+   The fix is one J unit, w=1 l=4, for every pfet on vbp. The bias generator's diode and its vbnc
+   replica, each cell's J source, the dummy load and the three park load replicas are each two
+   units, so the diode and its copies have the same width and the narrow-width effect cancels in
+   every ratio. J reads 1.546 uA at tt against 1.544 uA with the w=2 devices, and moves by at most
+   0.003 uA at the other four corners (bias_start). The vbp line sits 32 to 41 mV higher,
+   and the slowest start-up, a supply ramp at ss_cold, went from 21.2 us to 31.3 us against its
+   50 us limit.
+
+   The cells' six units are drawn in one row, C A B B A C, between dummies. C's input current for
+   the 2 nA source now reads 2.398 nA against 2.400 nA with whole devices (doubling, extracted,
+   tt). The comparator's sources stay whole, because each stage zeroes its own trip point through
+   its coupling capacitor and no stage's current is compared with the other's.
 
 Hold node coupling
    With whole sources the extracted doubling read 10.8 nA at tt against 1.86 nA on the

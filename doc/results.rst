@@ -277,6 +277,69 @@ decisions and a threshold of 8 nA at ff, 1.6 V, 85 C, and 2 wrong decisions and 
 the five corners (0 wrong decisions, 1 nA). The sampling switch reads 596 kOhm at the top of the
 hold node's range in the loop bench at ss with res and cap low, as at ss_cold.
 
+Drawn core
+----------
+
+The J sources of A, B and C are drawn as six w=1 l=4 units in one row, C A B B A C, between
+dummies, so the three cells share one centroid. ``signoff run signoff/nanoamp_core.toml`` at commit
+608ff9a passes whole (DRC, LVS, the core_doubling row at five corners and the planted layout fault).
+The wiring capacitance is the sum of every capacitor in that run's extracted netlist, and the
+couplings are read from the same netlist. The before column is the layout at commit 6a89b66, with
+each J source one w=2 device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - area (um²)
+     - 14,925
+     - 16,216
+   * - wiring capacitance (fF)
+     - 934
+     - 977
+   * - each hold node to its two sampling clocks (fF)
+     - 0.314, 0.306
+     - 0.314, 0.306
+   * - each hold node to its own terminal (fF)
+     - 0.094
+     - 0.094
+
+The row is 18 um longer than the three whole sources were, so cell C and the comparator moved
+right by 18 um. Nothing moved inside a cell, and the hold nodes' couplings are unchanged to
+0.004 fF.
+
+The extracted core in the converter's benches, before and after, from
+``signoff sim signoff/nanoamp.toml hold doubling --corner tt,ss_cold`` and
+``signoff sim signoff/nanoamp.toml convert --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - held_error_na at tt, ss_cold
+     - 0.329, 0.523
+     - 0.323, 0.527
+   * - doubling_error_na at tt, ss_cold
+     - 0.461, 1.432
+     - 0.460, 1.393
+   * - C's input current for the 2 nA source at tt (nA)
+     - 2.400
+     - 2.398
+   * - codes for 341, 3 and 509 nA at tt
+     - 170, 1, 254
+     - 170, 1, 254
+   * - input_error_na at tt
+     - 0.6265
+     - 0.6270
+
+core_doubling in the sign-off run reads 0.460, 1.393, 0.452, 0.506 and 1.674 nA at tt, ss_cold,
+ff_hot, sf_cold and fs_hot. held_error_na on the extracted core reads 0.312, 0.415 and 0.617 nA at
+ff_hot, sf_cold and fs_hot after the change (``hold --corner ff_hot,sf_cold,fs_hot``).
+
 Whole converter on the extracted core
 -------------------------------------
 

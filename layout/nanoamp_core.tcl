@@ -363,10 +363,11 @@ foreach cell {a b c} {
 # cancels to first order. What is left is second order. A cell whose J is off holds its memory
 # at another gate voltage, so A and B sample at different terminal voltages, inject different
 # channel charge, and lose different amounts to output resistance when bus_sum takes both to one
-# voltage in P3. C samples that sum, so its J joins the pattern too. We draw each source as its
-# two w=1 l=4 units in the row C A B B A C, between dummies, so that the three share one centroid
-# and a gradient along the row leaves them equal. Every other pfet on vbp is built from the same
-# unit, because the models give a w=1 device 24% more current per width than a w=2 one.
+# voltage in P3. C's J counts the same way when A and B copy C through bus_x, so C joins the row.
+# We draw each source as its two w=1 l=4 units in the row C A B B A C, between dummies, so that
+# the three share one centroid and a gradient along the row leaves them equal. Every other pfet
+# on vbp is built from the same unit, because the models give a w=1 device 24% more current per
+# width than a w=2 one.
 set j_devices [list [list JDL $pfet 1 4 1 {vdd vdd} vdd]]
 foreach {cell unit} {c 1 a 1 b 1 b 2 a 2 c 2} {
     lappend j_devices [list J[string toupper $cell]$unit $pfet 1 4 1 [list vdd j_$cell] vbp]
