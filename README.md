@@ -56,8 +56,8 @@ out the input current.
 | power_down_na | extracted core | 100 | 5.4 | | | | |
 
 The drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold
-node trunk stopped short so that every hold capacitor floats, is caught. The core takes 14,925 um2 and 934 fF of wiring
-capacitance.
+node trunk stopped short so that every hold capacitor floats, is caught. The core takes 16,216 um2 and 977 fF of wiring
+capacitance, with the J sources of A, B and C drawn as a common-centroid row (commit 608ff9a, `doc/results.rst`).
 
 The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
 sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
