@@ -480,3 +480,42 @@ The reference spreads from 505.4 to 517.7 nA over the draws, which the model has
 draw. The thresholds at the cold corners run 2.5 to 4.4 nA. At fs_hot two draws hold a cell more
 than 1 nA off (1.089 and 1.148 nA), which the held_error row, judged without mismatch, does not
 see.
+
+Once every J source was split into w=1 l=4 units (commit 608ff9a), the two corners with open
+draws were run again, with the same command. Each J source is now two devices with draws of
+their own, so the cells' draws differ from those above, while the reference comes out within
+0.05 nA of its figure above in every draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - sf_cold
+     - fs_hot
+   * - 1
+     - 0.425, 3.215, 514.58
+     - 0.981, 1.517, 514.12
+   * - 2
+     - 0.434, 2.876, 512.20
+     - 0.890, 0.728, 512.30
+   * - 3
+     - 0.424, 4.952, 505.71
+     - 1.011, 2.254, 507.53
+   * - 4
+     - 0.409, 3.352, 512.01
+     - 0.841, 1.401, 512.18
+   * - 5
+     - 0.371, 2.594, 513.22
+     - 0.761, 1.582, 513.03
+   * - 6
+     - 0.470, 3.224, 512.23
+     - 0.922, 1.712, 512.35
+   * - 7
+     - 0.376, 3.340, 512.03
+     - 0.877, 1.843, 512.22
+   * - 8
+     - no figures (the comparator's trip was not bracketed)
+     - 0.947, 1.375, 516.53
+
+At fs_hot one draw still holds a cell more than 1 nA off (1.011 nA), and draw 8 at sf_cold still
+gives no figures.
