@@ -66,8 +66,8 @@ Mirror unit outside the models
 
 No headroom for a cascoded J mirror
    At 1.6 V and -40 C the PMOS diode needs 1.3 to 1.41 V, so a cascode on the J mirror does not
-   fit. The mirror runs without one and J still lands within 1.5% of 1.536 uA at every corner
-   (bias_start). vbpc comes from its own weak diode.
+   fit. The mirror runs without one and J still lands within 2.3% of 1.536 uA at every corner
+   (bias_start, lowest 1.502 uA at sf_cold). vbpc comes from its own weak diode.
 
 Filtered J line too slow to start
    A J line corner below 10 kHz needs about 100 us to settle to 1%. A switch shorts the filter
