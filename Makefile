@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench transfer crossings mismatch switch layout layout-plot test signoff lock clean
+.PHONY: all cosim lint convert bench transfer crossings model switch layout layout-plot test signoff lock clean
 
 all: cosim
 
@@ -67,12 +67,12 @@ crossings: cosim layout
 		--out build/signoff/crossing_$$0_$$1 > build/signoff/crossing_$$0_$$1.log 2>&1; \
 		status=$$?; tail -n 4 build/signoff/crossing_$$0_$$1.log; exit $$status'
 
-# block runs for the model at every corner, eight mismatch draws each, kept out of CI
-MISMATCH_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-mismatch: cosim layout
-	@status=0; for corner in $(MISMATCH_CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) mismatch --corner $$corner --samples 8 -j 3 \
-			--out build/signoff/mismatch_$$corner || status=1; \
+# the model bench alone at every corner, eight mismatch draws each, as the sign-off runs it
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model: cosim layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 -j 3 \
+			--out build/signoff/model_$$corner || status=1; \
 	done; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold

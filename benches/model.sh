@@ -14,36 +14,35 @@ if [ "$status" -ne 0 ]; then
     echo "ngspice exited with $status, see $work/model.log"
     exit 1
 fi
-
-# ngspice can exit 0 after a failed analysis, so the deck ends with a marker that only a complete
-# run prints
 if grep -q -i -E '^error|timestep too small|analysis not completed|simulation\(s\) aborted' "$work/model.log"; then
     echo "ngspice reported an error, see $work/model.log"
     exit 1
 fi
-if ! grep -q '^model measures complete$' "$work/model.log"; then
-    grep '^check: ' "$work/model.log" || true
-    echo "the model measures did not all run, see $work/model.log"
-    exit 1
-fi
 
-# figures go out only once every one of them and every table has been found
+# A figure goes out when the log holds exactly one number for it, so that a run whose comparator
+# fails still shows its cells and reference. The bench passes only with every figure and table,
+# and with the marker that ends a complete run, because ngspice can exit 0 after a failed analysis.
 number='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
-figures=""
+failed=0
 for name in held_error_worst_na threshold_worst_na reference_na; do
     line=$(grep -E "^$name = " "$work/model.log" || true)
     count=$(grep -c -E "^$name = " "$work/model.log" || true)
-    if [ "$count" -ne 1 ] || ! printf '%s\n' "$line" | grep -q -x -E "$name = $number"; then
+    if [ "$count" -eq 1 ] && printf '%s\n' "$line" | grep -q -x -E "$name = $number"; then
+        printf '%s\n' "$line"
+    else
         echo "no single number for $name in $work/model.log"
-        exit 1
+        failed=1
     fi
-    figures="$figures$line
-"
 done
+if ! grep -q '^model measures complete$' "$work/model.log"; then
+    grep '^check: ' "$work/model.log" || true
+    echo "the model measures did not all run, see $work/model.log"
+    failed=1
+fi
 for table in model_cells.csv model_comparator.csv model_reference.csv; do
     if [ ! -s "$work/$table" ]; then
         echo "$table was not written"
-        exit 1
+        failed=1
     fi
 done
-printf '%s' "$figures"
+exit $failed

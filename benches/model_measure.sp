@@ -1,5 +1,7 @@
 run
-let ok = 1
+let cells_ok = 1
+let comparator_ok = 1
+let reference_ok = 1
 let vh = v(vdd)[0]/2
 let missing = 1e30
 
@@ -94,7 +96,7 @@ while k < cycles
   end
   if decision[k] < 0
     echo "check: cycle $&k: cmp at $&value V is no decision"
-    let ok = 0
+    let comparator_ok = 0
   end
   let from = t3 - 110n
   let to = t3 - 10n
@@ -109,7 +111,7 @@ while k < cycles
   meas tran into_reference avg i(vm_ref) from=$&from to=$&to
   if into_a > 1e29 or into_b > 1e29 or into_reference > 1e29
     echo "check: cycle $&k: a P3 current was not measured"
-    let ok = 0
+    let comparator_ok = 0
   end
   let net[k] = into_a + into_b - into_reference
 
@@ -123,7 +125,7 @@ while k < cycles
   meas tran ending find v(cmp_node) at=$&at
   if parked > 1e29 or ending > 1e29
     echo "check: cycle $&k: a bus voltage was not measured"
-    let ok = 0
+    let comparator_ok = 0
   end
   let swing[k] = ending - parked
 
@@ -139,7 +141,7 @@ while k < cycles
     meas tran released when v(cmp_reset_on)=$&vh fall=1 td=$&t2
     if released > t3
       echo "check: cycle $&k: the comparator reset did not open in P3"
-      let ok = 0
+      let comparator_ok = 0
     end
     let after = released + 150n
     let bus_swing = v(cmp_node) - parked
@@ -178,10 +180,14 @@ while k < cycles
   let check[4] = c_sample[k]
   let check[5] = c_to_a[k]
   let check[6] = c_to_b[k]
-  let check[7] = reference[k]
-  if vecmax(check) > 1e29 or clamp[k] > 1e29
-    echo "check: cycle $&k: a measure did not run"
-    let ok = 0
+  let check[7] = clamp[k]
+  if vecmax(check) > 1e29
+    echo "check: cycle $&k: a cell measure did not run"
+    let cells_ok = 0
+  end
+  if reference[k] > 1e29
+    echo "check: cycle $&k: the reference was not measured"
+    let reference_ok = 0
   end
   let k = k + 1
 end
@@ -196,7 +202,7 @@ while k < cycles
     end
     if decision[k] <> expected
       echo "check: cycle $&k: decided wrong on a net current of several hundred nA"
-      let ok = 0
+      let comparator_ok = 0
     end
   end
   let k = k + 1
@@ -296,7 +302,7 @@ end
 * uncertainty absorbs.
 if bound_low > bound_high + 1m
   echo "check: cmp does not follow its input's swing after the reset kick"
-  let ok = 0
+  let comparator_ok = 0
 end
 if trips > 0
   let trip_bus = trip_sum/trips
@@ -307,7 +313,7 @@ if trips > 0
 else
   if bound_low <= -0.5 or bound_high >= 0.5
     echo "check: the comparator's trip on the bus was not bracketed"
-    let ok = 0
+    let comparator_ok = 0
   end
   let trip_bus = (bound_low + bound_high)/2
   let trip_spread = (bound_high - bound_low)/2
@@ -345,7 +351,7 @@ while k < cycles
 end
 if variance < 1e-18
   echo "check: the tests' net currents do not spread"
-  let ok = 0
+  let comparator_ok = 0
   let variance = 1
 end
 let slope = covariance/variance
@@ -353,7 +359,7 @@ let slope_mv = slope*1e-6
 echo "input swing $&slope_mv mV/nA at the decision edge"
 if slope <= 0
   echo "check: the comparator's input does not rise with the net current"
-  let ok = 0
+  let comparator_ok = 0
   let slope = 1
 end
 
@@ -380,7 +386,7 @@ while k < cycles
     end
     if said <> expected
       echo "check: cycle $&k: decision $&said disagrees with a swing of $&test_mv mV"
-      let ok = 0
+      let comparator_ok = 0
     end
     if abs(threshold) > worst_threshold
       let worst_threshold = abs(threshold)
@@ -402,7 +408,7 @@ while k < cycles
 end
 if found <> 4
   echo "check: expected one test for each pair of decisions, found $&found"
-  let ok = 0
+  let comparator_ok = 0
 end
 
 * reference, mean of every P4 with it on
@@ -418,15 +424,24 @@ while k < cycles
 end
 if count = 0
   echo "check: no P4 with the reference on"
-  let ok = 0
+  let reference_ok = 0
   let count = 1
 end
 let reference_na = total/count*1e9
 echo "reference_na,$&reference_na" > $tabledir/model_reference.csv
 
-if ok > 0
+* Each figure goes out once its own measures and checks have passed, so that a comparator
+* failure still leaves the cells' and the reference's figures in the log. The bench fails
+* unless all three do.
+if cells_ok > 0
   echo "held_error_worst_na = $&worst_error"
+end
+if comparator_ok > 0
   echo "threshold_worst_na = $&worst_threshold"
+end
+if reference_ok > 0
   echo "reference_na = $&reference_na"
+end
+if cells_ok > 0 and comparator_ok > 0 and reference_ok > 0
   echo "model measures complete"
 end

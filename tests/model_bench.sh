@@ -28,21 +28,38 @@ run_case() {
     fi
 }
 
-complete="held_error_worst_na = 0.3587
-threshold_worst_na = 0.82
-reference_na = 514.803"
+held="held_error_worst_na = 0.3587"
+threshold="threshold_worst_na = 0.82"
+reference="reference_na = 514.803"
 
-run_case complete complete.log 0 "" 0 "$complete"
-run_case exponent exponent.log 0 "" 0 "held_error_worst_na = 0.3587
+# a complete run passes with its three figures
+run_case complete complete.log 0 "" 0 "$held
+$threshold
+$reference"
+run_case exponent exponent.log 0 "" 0 "$held
 threshold_worst_na = 8.2e-1
-reference_na = 514.803"
-run_case unfinished unfinished.log 0 "" 1 ""
-run_case garbled garbled.log 0 "" 1 ""
-run_case twice twice.log 0 "" 1 ""
-run_case no_reference no_reference.log 0 "" 1 ""
+$reference"
+
+# A run that misses a figure, its marker or a table fails, and still shows every figure that
+# came out whole.
+run_case unfinished unfinished.log 0 "" 1 "$held
+$threshold
+$reference"
+run_case garbled garbled.log 0 "" 1 "$threshold
+$reference"
+run_case twice twice.log 0 "" 1 "$held
+$reference"
+run_case no_reference no_reference.log 0 "" 1 "$held
+$threshold"
+run_case comparator_failed comparator_failed.log 0 "" 1 "held_error_worst_na = 0.808
+reference_na = 514.349"
+run_case no_tables complete.log 0 1 1 "$held
+$threshold
+$reference"
+
+# an ngspice error shows nothing
 run_case error error.log 0 "" 1 ""
 run_case ngspice_failed complete.log 1 "" 1 ""
-run_case no_tables complete.log 0 1 1 ""
 
 echo "$failures model bench cases failed"
 [ "$failures" -eq 0 ]

@@ -197,9 +197,12 @@ def good_case(case, errors, offsets, worst_error, worst_threshold, early=False, 
 
 
 def bad_case(case, **faults):
+    """A broken compare must leave the threshold out, and the cells and reference in."""
     folder, figures, complete, _, _ = run(case, {}, [0.0, 0.0, 0.0, 0.0], {3: 514.0}, **faults)
-    if complete or figures:
+    if complete or "threshold_worst_na" in figures:
         failures.append(f"{case}: printed {figures} from a broken input")
+    if "held_error_worst_na" not in figures or "reference_na" not in figures:
+        failures.append(f"{case}: the cells' or the reference's figure is missing")
 
 
 # worst held error first, then last; the threshold offsets sum to zero against the test signs so

@@ -62,7 +62,7 @@ capacitance.
 The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
 sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
 at tt and ss_cold (every one of fifteen codes exact), the crossings of the specification's ranges
-and the mismatch bench's per-draw figures are in `doc/results.rst`.
+and the model bench's per-draw figures are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
@@ -87,8 +87,9 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
-draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
-`make crossings` and `make mismatch`.
+draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch` and
+`make crossings`. `make model` runs the model bench at the five corners, eight mismatch draws each,
+as the sign-off does.
 
 ## Repository
 
@@ -96,7 +97,7 @@ draws the core, and the longer runs that stay out of CI are `make transfer`, `ma
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the mismatch bench and the sequencer's reset test |
+| benches/ | ngspice testbenches, the model bench and the sequencer's reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the sequencer's testbenches |
 | layout/ | the core's layout script and its picture's generator |
