@@ -372,8 +372,8 @@ Held current off on the extracted core
    0.329 nA for 1024 nA sunk at the low edge (tt). Scaled from the first run's -4.4 nA/V at
    0.585 fF, the terminal coupling would give about -0.7 nA/V of the slope at tt.
 
-Mismatch bench
---------------
+Model bench
+-----------
 
 Comparator tests fed from a held reference
    The first sequence fed every comparator test from C, which after a high-clamp history holds
@@ -382,7 +382,7 @@ Comparator tests fed from a held reference
    -2.2 nA, and two of the four histories had no test above the threshold. Each threshold now
    comes from its own test's swing at the comparator's input at the decision edge, so a test
    need not land on a given side, and the tests aim at -8, +20, +8 and -20 nA so that at least
-   one lands on each side for reference errors up to 6 nA (mismatch bench, tt).
+   one lands on each side for reference errors up to 6 nA (model bench, tt).
 
 Shared input pin for A and B
    The first bench fed A and B from one pin, stepped to B's current as B's phase began, so the
@@ -390,20 +390,67 @@ Shared input pin for A and B
    read -0.76 to -0.98 nA over the draws at tt, against -0.3 to -0.5 nA for A at 1024 nA, whose
    pin had settled on the dummy beforehand. In the converter both cells sample the same current
    in a bit. Each cell now has a pin of its own that settles on its own dummy, and B reads
-   -0.38 nA without mismatch and -0.31 nA on one mismatch draw (mismatch bench, tt).
+   -0.38 nA without mismatch and -0.31 nA on one mismatch draw (model bench, tt).
 
 Comparator kick as the reset opens
    cmp goes high for 30 to 50 ns as the comparator's reset opens, in each of the four test
-   compares looked at, whichever way the bus then moves (mismatch bench, tt). The sequencer reads
-   cmp at the end of P3, so the converter does not see it, but the mismatch bench reads where cmp
-   sits against its input only from 150 ns after the reset opens.
+   compares looked at, whichever way the bus then moves (model bench, tt). The sequencer reads
+   cmp at the end of P3, so the converter does not see it, but the model bench reads where cmp
+   sits against its input only from 150 ns after the reset opens. On the extracted core the kick
+   latches the comparator (see Open failures).
+
+Comparator failure hid the cells' figures
+   The bench printed its three figures only when every check had passed. On the extracted core
+   the comparator checks fail (see the open failure below), so the runs at tt showed neither the
+   cells' held errors nor the reference, although both had been measured. Each figure now goes
+   out once its own measures and checks have passed, and the bench still fails unless all three
+   do. At tt on the extracted core, draw 1 now shows held_error_worst_na = 0.823 and
+   reference_na = 514.347, and no threshold (model bench, commit 6d8502c).
 
 Open failures
 -------------
 
+Comparator latched by its own output on the extracted core
+   On the extracted core the comparator holds cmp high after its reset opens in P3, unless the
+   bus then falls by about 50 mV. A scratch copy of the model bench at tt (draw 1) with
+   zero-volt meters on every cell terminal, the reference, the clamp and the comparator's input
+   showed the following. As the reset opens, cmp kicks to 1.15 V, and in1 (the first stage's
+   input) steps from 0.723 V to 0.752 V while cmp_node has moved 3 mV. The loop then latches
+   with cmp at 1.8 V and in1 about 40 mV above its reset level. The test whose net current into
+   bus_sum was -8.7 nA (A 252.98, B 252.92 and the reference 514.64 nA at the end of P3) decided
+   1 with cmp_node 15.8 mV below its parked level. In the test at -28.9 nA cmp stayed high until
+   cmp_node had fallen 58 to 66 mV, 2.3 to 2.45 us into P3. The schematic has no such path.
+
+   The extracted netlist couples cmp to in1 by 4.70 fF. With the 200 fF coupling capacitor,
+   36 fF of wiring and the first stage's gates, in1 carries about 250 fF, so a 1.8 V step of cmp
+   moves in1 by about 34 mV in the direction that holds the decision. In the layout script cmp's
+   trunk runs at a 0.8 um pitch from in1's, and their ch1 tracks are neighbours. A scratch copy
+   of the extracted netlist with that one capacitor moved to ground decides both tests 0, and
+   the whole model bench then passes at tt on draw 1 with thresholds of -2.0 to -2.4 nA. That
+   copy keeps the 3.1 fF from out2 to in1, which acts the same way but only once the decision
+   has been made.
+
+   The converter sees the same fault. A scratch transfer deck on the extracted core at tt
+   converts 247, 251, 253 and 255 nA to 128 (ideal 123, 125, 126 and 127). Their first decision
+   lies 2 to 18 nA below the reference and reads 1. The sign-off's three test currents and the
+   transfer sweep on the schematic do not reach it. The layout is not changed here, so the model
+   bench's threshold figures stay unmeasured on the extracted core.
+
+Model bench run time
+   Replacing the bench's eleven route drivers with PWL copies of a measured switch_driver did not
+   shorten the run. The same draw at tt on the extracted core took 48,765 transient iterations with
+   the copies against 42,867 with the real drivers, and 80.8 against 74.7 s of CPU side by side.
+   Most time points fall in the first 45 ns after each clock edge, where the sampling drivers, which
+   stay real, switch as well, and the copies add breakpoints. Copies with smooth tanh edges gave
+   47,147 iterations, and copying the sampling drivers as well gave 36,962, which the bench cannot
+   use because they set the charge injection into the hold capacitors. A .tran maximum step of
+   100 ns or 150 ns saved about 4% and left the 100 ns averaging windows with no time point, so the
+   bench keeps its real drivers and its 50 ns step. Run time varies with the machine's load: the
+   same deck took 62 to 147 s of CPU in different runs.
+
 Reference current under mismatch
    Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the
-   mismatch bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
+   model bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
    against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
    for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
    The spread has not been traced to a device yet.
@@ -413,7 +460,7 @@ Comparator history at ss_cold
    than the net current. On one draw a test of +7.3 nA after a low clamp swung cmp_node by
    -18 mV and one of +22 nA after a high clamp by +122 mV, and the thresholds that this gives
    run from -5.8 to +18.8 nA. On three of the five runs (no mismatch, draws 2 and 3) the trip
-   itself moved by 10 to 30 mV between tests, so the mismatch bench gave no figures there. These
+   itself moved by 10 to 30 mV between tests, so the model bench gave no figures there. These
    runs used the standard-Vt route switches that came before the lvt pair. With the lvt pair all
-   eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (mismatch bench on the
+   eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (model bench on the
    core's schematic, commit a06f533).

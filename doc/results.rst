@@ -333,14 +333,170 @@ The one wrong decision at ff_hot is at 509 nA, bit 6, where cmp read 1 with A + 
 506, 500, 488, 464, 416 and 320 nA) puts the input-referred error near -1.1 nA, so the wrong
 decision is what kept the code at 254.
 
-Mismatch bench
---------------
+Model bench
+-----------
 
-``signoff sim signoff/nanoamp.toml mismatch --corner C --schematic --samples 8`` at commit a06f533,
-on the core's schematic, because on the extracted core the bench's own consistency check fails (see
-signoff/pending). Each draw prints the worst held-current error of the three cells over the ladder,
-the worst comparator threshold over the four decision histories and the reference current, all in
-nA. No row reads these figures yet.
+``signoff sim signoff/nanoamp.toml model --corner C --samples 8 -j 3`` at commit 6d8502c, for each
+of the five corners (``make model``), on the extracted core with every other block as transistors.
+Each draw prints the worst held-current error of the three cells over the ladder and the reference
+current, and the worst comparator threshold over the four decision histories once the comparator
+checks pass. The sign-off runs the same 40 draws for the sndr row and the run without mismatch at
+tt for dnl_typical, and both rows wait for the model.
+
+The table gives held_error_worst_na and reference_na in nA for each draw, and for the run without
+mismatch that signoff sim makes at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - none
+     - 0.756, 512.07
+     - 0.673, 511.54
+     - 1.029, 512.57
+     - 0.345, 511.96
+     - 1.297, 512.13
+   * - 1
+     - 0.823, 514.35
+     - 0.663, 514.13
+     - 1.062, 514.57
+     - 0.460, 514.58
+     - 1.439, 514.12
+   * - 2
+     - 0.615, 512.25
+     - 0.662, 511.73
+     - 0.867, 512.73
+     - 0.379, 512.16
+     - 1.218, 512.28
+   * - 3
+     - 0.784, 506.77
+     - 0.612, 505.37
+     - 0.906, 507.94
+     - 0.492, 505.75
+     - 1.352, 507.53
+   * - 4
+     - 0.754, 512.14
+     - 0.575, 511.60
+     - 0.863, 512.63
+     - 0.409, 512.04
+     - 1.258, 512.19
+   * - 5
+     - 0.574, 513.12
+     - 0.525, 512.82
+     - 0.862, 513.46
+     - 0.352, 513.24
+     - 1.136, 513.03
+   * - 6
+     - 0.718, 512.33
+     - 0.625, 511.81
+     - 0.965, 512.79
+     - 0.378, 512.24
+     - 1.210, 512.36
+   * - 7
+     - 0.778, 512.18
+     - 0.733, 511.61
+     - 1.052, 512.67
+     - 0.395, 512.05
+     - 1.268, 512.24
+   * - 8
+     - 0.859, 517.17
+     - 0.790, 517.72
+     - 1.111, 516.96
+     - 0.439, 518.15
+     - 1.403, 516.51
+
+threshold_worst_na is printed on one draw only, ff_hot draw 8, where it reads 32.90 nA: every
+history's threshold lies at -32.9 nA. On the other 44 runs the comparator checks fail, 31 times
+because the trip was not bracketed (all four tests decided 1) and 13 times because cmp
+did not follow its input after the reset kick. Both come from the comparator latching high as its
+reset opens, which the design notes trace to the layout (Comparator latched by its own output on
+the extracted core). A scratch copy of the extracted netlist without that coupling gives
+thresholds of -2.0 to -2.4 nA at tt on draw 1.
+
+The reference spreads from 505.4 to 518.1 nA over the draws, much as on the schematic, so the model
+takes each draw's own figure. Every held error at fs_hot and three at ff_hot exceed the 1 nA of the
+held_error row, which the hold bench judges without mismatch. The worst entries sit at the 1024 nA
+ends of the ladder (A at 1024 nA after a 7.5 us hold, and C at 1024 nA after a high clamp), and even
+without mismatch the bench reads 1.029 nA at ff_hot and 1.297 nA at fs_hot, where the hold bench
+reads 0.320 and 0.630 nA.
+
+Each run's CPU time, as model.sh prints it, in seconds. The five corners ran one after another,
+three runs at a time, beside other simulations on the eight-core machine. The same deck took 62 to
+147 s in single runs under different loads, so these figures carry the load as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - none
+     - 111
+     - 143
+     - 84
+     - 97
+     - 94
+   * - 1
+     - 149
+     - 115
+     - 120
+     - 115
+     - 136
+   * - 2
+     - 144
+     - 114
+     - 116
+     - 107
+     - 132
+   * - 3
+     - 145
+     - 115
+     - 121
+     - 114
+     - 138
+   * - 4
+     - 116
+     - 133
+     - 109
+     - 118
+     - 117
+   * - 5
+     - 113
+     - 129
+     - 118
+     - 117
+     - 128
+   * - 6
+     - 114
+     - 127
+     - 111
+     - 113
+     - 120
+   * - 7
+     - 117
+     - 144
+     - 86
+     - 106
+     - 93
+   * - 8
+     - 122
+     - 152
+     - 90
+     - 111
+     - 104
+
+Before the core was drawn, the same bench ran on the core's schematic at commit a06f533
+(``signoff sim signoff/nanoamp.toml mismatch --corner C --schematic --samples 8``, under the
+bench's former name). There every draw but one gave figures, with thresholds of 0.07 to 4.37 nA.
+Each entry is held error, threshold and reference in nA.
 
 .. list-table::
    :header-rows: 1
@@ -412,8 +568,3 @@ nA. No row reads these figures yet.
    * - 8
      - no figures (the comparator's trip was not bracketed)
      - 0.732, 1.845, 516.52
-
-The reference spreads from 505.4 to 517.7 nA over the draws, which the model has to take draw by
-draw. The thresholds at the cold corners run 2.5 to 4.4 nA. At fs_hot two draws hold a cell more
-than 1 nA off (1.089 and 1.148 nA), which the held_error row, judged without mismatch, does not
-see.

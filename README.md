@@ -59,6 +59,11 @@ The drawn core passes its own configuration (SIGNOFF PASS), and its planted layo
 node trunk stopped short so that every hold capacitor floats, is caught. The core takes 14,925 um2 and 934 fF of wiring
 capacitance.
 
+On the extracted core the comparator latches high as its reset opens, because its output's wiring
+couples 4.70 fF onto its first stage's input. The model bench's comparator checks fail on 44 of its
+45 runs, and a scratch transfer deck at tt converts 247 to 255 nA to 128 (ideal 123 to 127). The
+layout change that this needs is still open (model_comparator_extracted in `signoff/pending`).
+
 The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
 sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
 at tt and ss_cold (every one of fifteen codes exact), the crossings of the specification's ranges
