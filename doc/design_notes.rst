@@ -426,9 +426,11 @@ Comparator latched by its own output on the extracted core
    moves in1 by about 34 mV in the direction that holds the decision. In the layout script cmp's
    trunk runs at a 0.8 um pitch from in1's, and their ch1 tracks are neighbours. A scratch copy
    of the extracted netlist with that one capacitor moved to ground decides both tests 0, and
-   the whole model bench then passes at tt on draw 1 with thresholds of -2.0 to -2.4 nA. That
-   copy keeps the 3.1 fF from out2 to in1, which acts the same way but only once the decision
-   has been made.
+   the whole model bench then passes on draw 1 with thresholds of -2.0 to -2.4 nA at tt, -2.1
+   to -2.7 nA at ff_hot and -1.6 to -2.0 nA at fs_hot. At ss_cold every test decides right, but
+   the trip moves by 1.2 mV between tests, over the 1 mV that the bench allows. That copy keeps
+   the 3.1 fF from out2 to in1, which acts the same way but only once the decision has been
+   made.
 
    The converter sees the same fault. A scratch transfer deck on the extracted core at tt
    converts 247, 251, 253 and 255 nA to 128 (ideal 123, 125, 126 and 127). Their first decision
