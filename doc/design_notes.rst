@@ -448,7 +448,10 @@ Model bench run time
    use because they set the charge injection into the hold capacitors. A .tran maximum step of
    100 ns or 150 ns saved about 4% and left the 100 ns averaging windows with no time point, so the
    bench keeps its real drivers and its 50 ns step. Run time varies with the machine's load: the
-   same deck took 62 to 147 s of CPU in different runs.
+   same deck took 62 to 147 s of CPU in different runs, and signoff sim took 83 to 89 s a run at tt
+   with no other run of ours beside it. The .spiceinit that signoff sim writes sets ngbehavior=hsa,
+   and a scratch copy of one deck spent 97 s in matrix loads with that line against 77 s without it,
+   side by side, for about the same number of iterations.
 
 Reference current under mismatch
    Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the

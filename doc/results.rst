@@ -427,7 +427,9 @@ reads 0.320 and 0.630 nA.
 
 Each run's CPU time, as model.sh prints it, in seconds. The five corners ran one after another,
 three runs at a time, beside other simulations on the eight-core machine. The same deck took 62 to
-147 s in single runs under different loads, so these figures carry the load as well.
+147 s in single runs under different loads, so these figures carry the load as well. With no
+other run of ours beside it, ``signoff sim signoff/nanoamp.toml model --corner tt --samples 2 -j 1``
+took 83 to 89 s a run (two draws and the run without mismatch).
 
 .. list-table::
    :header-rows: 1
