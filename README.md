@@ -59,10 +59,15 @@ The drawn core passes its own configuration (SIGNOFF PASS), and its planted layo
 node trunk stopped short so that every hold capacitor floats, is caught. The core takes 16,216 um2 and 977 fF of wiring
 capacitance, with the J sources of A, B and C drawn as a common-centroid row (commit 608ff9a, `doc/results.rst`).
 
+On the extracted core the comparator latches high as its reset opens, because its output's wiring
+couples 4.70 fF onto its first stage's input. The model bench's comparator checks fail on 44 of its
+45 runs, and a scratch transfer deck at tt converts 247 to 255 nA to 128 (ideal 123 to 127). The
+layout change that this needs is still open (model_comparator_extracted in `signoff/pending`).
+
 The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
 sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
 at tt and ss_cold (every one of fifteen codes exact), the crossings of the specification's ranges
-and the mismatch bench's per-draw figures are in `doc/results.rst`.
+and the model bench's per-draw figures are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
@@ -87,8 +92,9 @@ make test
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
-draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
-`make crossings` and `make mismatch`.
+draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch` and
+`make crossings`. `make model` runs the model bench at the five corners, eight mismatch draws each,
+as the sign-off does.
 
 ## Repository
 
@@ -96,7 +102,7 @@ draws the core, and the longer runs that stay out of CI are `make transfer`, `ma
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the mismatch bench and the sequencer's reset test |
+| benches/ | ngspice testbenches, the model bench and the sequencer's reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the sequencer's testbenches |
 | layout/ | the core's layout script and its picture's generator |
