@@ -280,10 +280,10 @@ foreach cell {a b c} {
 array set track {
     ch1,vss 0 ch1,vbp 5 ch1,vbpc 7 ch1,vbp_aux 8
     ch2,vdd 0 ch2,j_a 5 ch2,j_b 6 ch2,j_c 7
-    ch0,in1 0 ch0,in2 1 ch0,out2 2 ch0,y 3 ch0,cmp_reset 4 ch0,vbn_cmp 5
-    ch1,n1 1 ch1,n2 2 ch1,out1 3 ch1,cmp 4 ch1,in1 5 ch1,in2 6 ch1,out2 7 ch1,y 8
-    ch1,cmp_reset 9 ch1,cmp_reset_n 10 ch1,vbp_cmp 11
-    ch2,p1 1 ch2,p2 2 ch2,out1 3 ch2,in1 4 ch2,in2 5 ch2,out2 6 ch2,y3 7 ch2,y 8 ch2,c4 9
+    ch0,in1 0 ch0,vbn_cmp 1 ch0,in2 2 ch0,out2 3 ch0,y 4 ch0,cmp_reset 5
+    ch1,n1 1 ch1,out1 2 ch1,vbp_cmp 3 ch1,in1 4 ch1,n2 5 ch1,in2 6 ch1,out2 7 ch1,y 8
+    ch1,cmp_reset 9 ch1,cmp_reset_n 10 ch1,cmp 11
+    ch2,p1 1 ch2,out1 2 ch2,in1 3 ch2,p2 4 ch2,in2 5 ch2,out2 6 ch2,y3 7 ch2,y 8 ch2,c4 9
     ch2,cmp 10
 }
 
@@ -375,7 +375,7 @@ place_row p $j_array_x $j_devices
 # whole for the same reason as the J sources.
 set cmp_x 157.0
 set second [expr {$cmp_x + 34.6}]
-place_row n [expr {$cmp_x + 5.4}] [list \
+set nmos_end [place_row n [expr {$cmp_x + 5.4}] [list \
     [list NDL $nfet 1 4 1 {vss vss} vss] \
     [list N1S $nfet 1 4 1 {vss n1} vbn_cmp] \
     [list N2S $nfet 1 4 1 {vss n2} vbn_cmp] \
@@ -388,7 +388,7 @@ place_row n [expr {$cmp_x + 5.4}] [list \
     [list N3A $nfet 0.42 0.15 1 {vss y} out2] \
     [list N3B $nfet 0.42 0.15 1 {vss y} cmp_reset] \
     [list N4A $nfet 0.42 0.15 1 {vss cmp} y] \
-    [list N4B $nfet 0.42 0.15 1 {vss cmp} cmp_reset]]
+    [list N4B $nfet 0.42 0.15 1 {vss cmp} cmp_reset]]]
 set pmos_end [place_row p [expr {$cmp_x + 5.4}] [list \
     [list PDL $pfet 2 4 1 {vdd vdd} vdd] \
     [list P1S $pfet 2 4 1 {vdd p1} vbp_cmp] \
@@ -408,7 +408,11 @@ set slot [expr {$cmp_x + 0.6}]
 trunk cmp_reset $slot {ch0 ch1}
 trunk out2 [expr {$slot + 0.8}] {ch0 ch1 ch2}
 trunk y [expr {$slot + 1.6}] {ch0 ch1 ch2}
-trunk cmp [expr {$slot + 2.4}] {ch1 ch2}
+# cmp leaves at the far end, and a grounded trunk takes its slot beside in1. Beside in1,
+# cmp and out2 coupled 4.7 fF and 3.1 fF back into the input, so the output's swing as the
+# reset opened held in1 away from the bus and kept a wrong decision at ff_hot.
+trunk cmp [expr {max($nmos_end, $pmos_end) + 0.6}] {ch1 ch2}
+trunk vss [expr {$slot + 2.4}] {ch1} 0.0 [expr {$cap_bottom - 2.0}]
 
 # coupling capacitor: bottom plate in1, top plate the comparator input
 set lead_x [expr {$slot + 4.0}]
