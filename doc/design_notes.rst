@@ -98,6 +98,16 @@ Output polarity
    Two inverting stages and one NOR gave cmp low when the bus rose. A second NOR restores the
    polarity and keeps cmp low during reset.
 
+Comparator bench tests off their aim
+   The comparator bench fed each cell through 100 MOhm returned to 0.75 V and judged each decision
+   by the sign that the test aimed at. At ss, 2.0 V, -40 C each cell sampled about 0.3 nA more
+   than its aim and the reference sank 0.42 nA less, so the tests meant for -1 nA reached the bus
+   at -0.07 nA and the bench counted the two decisions of 1 there as wrong. The returns are now
+   10 GOhm, which still gives the nodes a DC path for the operating point (without any, the
+   operating point fell back to source stepping and the run slowed about tenfold). Each decision
+   is judged against the sign of the net current measured at the end of P3. At tt the tests
+   now land within 0.2 nA of their aims.
+
 Whole converter
 ---------------
 
@@ -278,6 +288,21 @@ Comparator stubs crossing
    stubs going up, and the script's own spacing check found six metal2 clashes. The PMOS half
    now starts 1.1 um further right than the NMOS half.
 
+Comparator output beside its input
+   On the extracted core at ff_hot convert counted one wrong decision, at 509 nA, bit 6, where
+   cmp read 1 with A + B - Iref at -14.0 nA. A scratch copy of the deck with a zero-volt meter in
+   every branch of bus_sum showed that the reset opened before the bus moved, and that within
+   50 ns cmp rose, in1 rose 62 mV while bus_sum rose 23 mV, and the comparator pushed 65 nA back
+   into the bus. The bus then fell 43 mV by the end of P3, but in1 stayed 25 mV above its reset
+   level. The extraction coupled in1 to cmp by 4.7 fF and to out2 by 3.1 fF, and both move with
+   in1, so the output's first swing held the input on its side. cmp's trunk stood beside in1's
+   and their ch1 tracks were neighbours.
+
+   cmp now leaves at the far end of the comparator, a grounded trunk takes its old slot, and
+   in1's tracks sit between quiet ones (vbn_cmp and vbp_cmp, the stage 2 source nodes, out1).
+   The extraction has no cmp to in1 coupling left and 1.5 fF to out2. convert at ff_hot then
+   counts no wrong decision, with codes 170, 1 and 253, and tt is unchanged (extracted).
+
 Held current off on the extracted core
    Once the converter's benches loaded the extracted core, hold read 2.007 nA at tt against
    0.139 nA on the schematic. The error was about -1.1 nA with the terminal held at 0.66 V and
@@ -398,6 +423,9 @@ Comparator kick as the reset opens
    cmp at the end of P3, so the converter does not see it, but the mismatch bench reads where cmp
    sits against its input only from 150 ns after the reset opens.
 
+   The kick is bus_sum's own first step in P3, which the comparator takes as signal (see
+   Comparator zero taken while the bus switches).
+
 Open failures
 -------------
 
@@ -417,3 +445,23 @@ Comparator history at ss_cold
    runs used the standard-Vt route switches that came before the lvt pair. With the lvt pair all
    eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (mismatch bench on the
    core's schematic, commit a06f533).
+
+Comparator zero taken while the bus switches
+   The comparator's reset opens on the same driver edge that takes bus_sum off the park node and
+   connects A, B and the reference, so the comparator takes its zero while the bus is still
+   switching. In the comparator bench at ss, 2.0 V, -40 C every bus whose test was within 8 nA of
+   zero rose 7.7 to 8.3 mV in the first 50 ns of P3, and cmp went high there in every decision.
+   The reference's steering node falls from its dump level to the bus level and gives its charge
+   to the bus (the reference sank 467 nA 50 ns into P3), and the reference then overshot to
+   515 nA and settled to 511.6 nA only by the end of P3. in1 followed about half of the first
+   step, and the rest of P3 was judged from there. How large the step is depends on where the
+   terminals and the reference sat before, which fits the history that the decisions followed at
+   ss_cold.
+
+   A scratch copy of that bench whose reset opened 1 us into P3 (an ideal source, a diagnostic
+   only) decided the tests near zero by the sign of their net current, but it read 1 for every
+   test of -254 nA. There the bus had fallen 95 mV below its parked level without the low clamp
+   taking any current, and the clamp caught it only after the reset had opened, lifting it by
+   19 mV. Its reset switches also gave in1 a -1.1 mV step, about 1 nA at the bus over the 1.5 us
+   that were left. A later zero therefore has to come before the bus can reach the clamp, and
+   needs a reset with less injection. The comparator still opens with P3.
