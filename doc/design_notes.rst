@@ -102,11 +102,12 @@ Comparator bench tests off their aim
    The comparator bench fed each cell through 100 MOhm returned to 0.75 V and judged each decision
    by the sign that the test aimed at. At ss, 2.0 V, -40 C each cell sampled about 0.3 nA more
    than its aim and the reference sank 0.42 nA less, so the tests meant for -1 nA reached the bus
-   at -0.07 nA and the bench counted the two decisions of 1 there as wrong. The returns are now
-   10 GOhm, which still gives the nodes a DC path for the operating point (without any, the
-   operating point fell back to source stepping and the run slowed about tenfold). Each decision
-   is judged against the sign of the net current measured at the end of P3. At tt the tests
-   now land within 0.2 nA of their aims.
+   at -0.07 nA. The returns are now 10 GOhm, which still gives the nodes a DC path for the
+   operating point (without any, the operating point fell back to source stepping and the run
+   slowed about tenfold). Each decision is judged against the sign of the net current measured
+   at the end of P3. At tt the tests now land within 0.2 nA of their aims. At ss, 2.0 V, -40 C
+   the -1 nA tests land at -0.67 and -0.58 nA and still read 1, which is the comparator's own
+   error (see Comparator zero taken while the bus switches).
 
 Whole converter
 ---------------

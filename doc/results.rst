@@ -266,16 +266,59 @@ runs is part of the sign-off.
      - 511.4, 511.6
      - 512.6, 512.7
    * - comparator decision_errors, threshold_na
-     - 4, 8
+     - no figures (not finished)
      - 2, 2
      - 0, 1
-     - 0, 1
+     - not run
 
-Every row holds at the crossings. The comparator bench, which no row reads, gives 4 wrong
-decisions and a threshold of 8 nA at ff, 1.6 V, 85 C, and 2 wrong decisions and 2 nA at ss, 2.0 V,
--40 C. Both crossings stand in signoff/pending with those figures. It was run at tt alone among
-the five corners (0 wrong decisions, 1 nA). The sampling switch reads 596 kOhm at the top of the
+Every row holds at the crossings. The comparator bench, which no row reads, has its own section
+below, and its row above comes from there. The sampling switch reads 596 kOhm at the top of the
 hold node's range in the loop bench at ss with res and cap low, as at ss_cold.
+
+Comparator bench
+----------------
+
+``signoff sim signoff/nanoamp.toml comparator --corner C`` at commit 7b6f77f, and the same bench
+through ``build/crossings.toml`` for the crossings, on the cells' and the comparator's schematics.
+Each of eight buses takes four decisions, with tests of 1, 2, 8 and 256 nA of both signs. Each
+decision is judged against the sign of the net current A + B - Iref measured at the end of P3,
+and the threshold is the smallest test that is decided right along with every larger one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_errors
+     - threshold_na
+     - supply_ua
+   * - tt
+     - 0
+     - 1
+     - 1.23
+   * - ss_cold
+     - 0
+     - 1
+     - 0.081
+   * - sf_cold
+     - 0
+     - 1
+     - 0.105
+   * - ss, 2.0 V, -40 C
+     - 2
+     - 2
+     - 1.20
+   * - ss, 1.6 V, -40 C, res and cap low
+     - 0
+     - 1
+     - 0.082
+
+At ff_hot and fs_hot the run did not finish within its 30 minutes, so they have no figures. At
+ff, 1.6 V, 85 C the bench as it was before its returns and its judging changed (commit 6a89b66)
+did not finish within 30 minutes either, and ff, 2.0 V, 85 C with res and cap high was not run. A
+scratch copy of the deck at ff, 1.6 V, 85 C took time steps of 0.1 to 0.8 ns from the first P3
+on, where the cold corners finish the whole deck in a few minutes. At ss, 2.0 V, -40 C the
+two wrong decisions are the -1 nA tests, which land at -0.67 and -0.58 nA and read 1. The cause
+is in the design notes (Comparator zero taken while the bus switches).
 
 Whole converter on the extracted core
 -------------------------------------
@@ -332,6 +375,12 @@ The one wrong decision at ff_hot is at 509 nA, bit 6, where cmp read 1 with A + 
 -14.0 nA. The residue chain of that frame (505.0, 496.7, 480.2, 447.1, 380.9 and 248.7 nA against
 506, 500, 488, 464, 416 and 320 nA) puts the input-referred error near -1.1 nA, so the wrong
 decision is what kept the code at 254.
+
+With the comparator's output moved away from its input (commit 12c517a), ``signoff sim
+signoff/nanoamp.toml convert --corner ff_hot`` on the extracted core gives codes 170, 1 and 253,
+no wrong decision, no unknown edge, input_error_na 0.783 and terminals from 0.635 V to 0.841 V.
+The 509 nA code now follows that -1.1 nA, 1 LSB off and inside the 2 LSB of the corner row. The
+same run at tt repeats the table's tt column (170, 1, 254, input_error_na 0.627).
 
 Mismatch bench
 --------------
