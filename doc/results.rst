@@ -386,13 +386,9 @@ is in the design notes (Comparator zero taken while the bus switches).
 Whole converter on the extracted core
 -------------------------------------
 
-The sign-off run of ``.ci/run`` at commit a06f533 simulated convert on the extracted core. Its
-figures differ from the schematic table above mostly in input_error_na, which carries the hold
-node's remaining wiring coupling. At ss_cold and sf_cold that run printed the codes but not the
-other figures, because a low cmp read of -7.6e-8 V was taken for a failed measure. Those two
-columns come from ``signoff sim signoff/nanoamp.toml convert --corner C`` once the bench was
-mended (commit 38abdaf, the same circuit and layout), and the same run at tt repeats the
-sign-off's tt figures exactly.
+The .ci/run at commit 5b97a6a simulated convert on the extracted core, with the common-centroid J
+row and the comparator's output moved away from its input. Its figures differ from the schematic
+table above mostly in input_error_na, which carries the hold node's remaining wiring coupling.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +402,7 @@ sign-off's tt figures exactly.
    * - codes for 341, 3 and 509 nA
      - 170, 1, 254
      - 170, 1, 254
-     - 170, 1, 254
+     - 170, 1, 253
      - 170, 1, 254
      - 170, 2, 254
    * - clamp_p4_na
@@ -418,14 +414,20 @@ sign-off's tt figures exactly.
    * - wrong_decisions
      - 0
      - 0
-     - 1
+     - 0
+     - 0
+     - 0
+   * - cmp_unknown_edges
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - input_error_na
      - 0.627
-     - 0.753
+     - 0.759
      - 0.783
-     - 1.303
+     - 1.455
      - 1.305
    * - term_min_v, term_max_v
      - 0.666, 0.861
@@ -434,114 +436,25 @@ sign-off's tt figures exactly.
      - 0.643, 0.927
      - 0.678, 0.899
 
-The one wrong decision at ff_hot is at 509 nA, bit 6, where cmp read 1 with A + B - Iref at
--14.0 nA. The residue chain of that frame (505.0, 496.7, 480.2, 447.1, 380.9 and 248.7 nA against
-506, 500, 488, 464, 416 and 320 nA) puts the input-referred error near -1.1 nA, so the wrong
-decision is what kept the code at 254.
-
-With the comparator's output moved away from its input (commit 12c517a), ``signoff sim
-signoff/nanoamp.toml convert --corner ff_hot`` on the extracted core gives codes 170, 1 and 253,
-no wrong decision, no unknown edge, input_error_na 0.783 and terminals from 0.635 V to 0.841 V.
-The 509 nA code now follows that -1.1 nA, 1 LSB off and inside the 2 LSB of the corner row. The
-same run at tt repeats the table's tt column (170, 1, 254, input_error_na 0.627).
+Every terminal extreme lies inside the hold bench's window at its supply. At ff_hot the 509 nA
+code is 253, 1 LSB low and inside the 2 LSB of the corner row. Before the comparator's output was
+moved (the sign-off run at commit a06f533), cmp read 1 there at bit 6 with A + B - Iref at
+-14.0 nA, and that wrong decision happened to keep the code at 254. The residue chain of that frame
+(505.0, 496.7, 480.2, 447.1, 380.9 and 248.7 nA against 506, 500, 488, 464, 416 and 320 nA) puts
+the input-referred error near -1.1 nA, which the code now follows. At tt input_error_na misses the
+0.5 nA aimed at for the whole error, and it stands in signoff/pending.
 
 Model bench
 -----------
 
-``signoff sim signoff/nanoamp.toml model --corner C --samples 8 -j 3`` at commit 6d8502c, for each
-of the five corners (``make model``), on the extracted core with every other block as transistors.
-Each draw prints the worst held-current error of the three cells over the ladder and the reference
-current, and the worst comparator threshold over the four decision histories once the comparator
-checks pass. The sign-off runs the same 40 draws for the sndr row and the run without mismatch at
-tt for dnl_typical, and both rows wait for the model.
-
-The table gives held_error_worst_na and reference_na in nA for each draw, and for the run without
-mismatch that signoff sim makes at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Draw
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - none
-     - 0.756, 512.07
-     - 0.673, 511.54
-     - 1.029, 512.57
-     - 0.345, 511.96
-     - 1.297, 512.13
-   * - 1
-     - 0.823, 514.35
-     - 0.663, 514.13
-     - 1.062, 514.57
-     - 0.460, 514.58
-     - 1.439, 514.12
-   * - 2
-     - 0.615, 512.25
-     - 0.662, 511.73
-     - 0.867, 512.73
-     - 0.379, 512.16
-     - 1.218, 512.28
-   * - 3
-     - 0.784, 506.77
-     - 0.612, 505.37
-     - 0.906, 507.94
-     - 0.492, 505.75
-     - 1.352, 507.53
-   * - 4
-     - 0.754, 512.14
-     - 0.575, 511.60
-     - 0.863, 512.63
-     - 0.409, 512.04
-     - 1.258, 512.19
-   * - 5
-     - 0.574, 513.12
-     - 0.525, 512.82
-     - 0.862, 513.46
-     - 0.352, 513.24
-     - 1.136, 513.03
-   * - 6
-     - 0.718, 512.33
-     - 0.625, 511.81
-     - 0.965, 512.79
-     - 0.378, 512.24
-     - 1.210, 512.36
-   * - 7
-     - 0.778, 512.18
-     - 0.733, 511.61
-     - 1.052, 512.67
-     - 0.395, 512.05
-     - 1.268, 512.24
-   * - 8
-     - 0.859, 517.17
-     - 0.790, 517.72
-     - 1.111, 516.96
-     - 0.439, 518.15
-     - 1.403, 516.51
-
-threshold_worst_na is printed on one draw only, ff_hot draw 8, where it reads 32.90 nA: every
-history's threshold lies at -32.9 nA. On the other 44 runs the comparator checks fail, 31 times
-because the trip was not bracketed (all four tests decided 1) and 13 times because cmp
-did not follow its input after the reset kick. Both come from the comparator latching high as its
-reset opens, which the design notes trace to the layout (Comparator latched by its own output on
-the extracted core). A scratch copy of the extracted netlist without that coupling gives
-thresholds of -2.0 to -2.4 nA at tt on draw 1.
-
-The reference spreads from 505.4 to 518.1 nA over the draws, much as on the schematic, so the model
-takes each draw's own figure. Every held error at fs_hot and three at ff_hot exceed the 1 nA of the
-held_error row, which the hold bench judges without mismatch. The worst entries sit at the 1024 nA
-ends of the ladder (A at 1024 nA after a 7.5 us hold, and C at 1024 nA after a high clamp), and even
-without mismatch the bench reads 1.029 nA at ff_hot and 1.297 nA at fs_hot, where the hold bench
-reads 0.320 and 0.630 nA.
-
-Each run's CPU time, as model.sh prints it, in seconds. The five corners ran one after another,
-three runs at a time, beside other simulations on the eight-core machine. The same deck took 62 to
-147 s in single runs under different loads, so these figures carry the load as well. With no
-other run of ours beside it, ``signoff sim signoff/nanoamp.toml model --corner tt --samples 2 -j 1``
-took 83 to 89 s a run (two draws and the run without mismatch).
+The sign-off runs the model bench for every one of the sndr row's 8 draws at the five corners, and
+once without mismatch at tt for dnl_typical, on the extracted core with every other block as
+transistors. ``make model`` runs the same draws through ``signoff sim``. Each run prints the worst
+held-current error of the three cells over the ladder, the worst comparator threshold over the
+four decision histories and the reference current, and writes the three tables that the model will
+read. The figures below are from the .ci/run at commit 5b97a6a, after the comparator's output was
+moved away from its input. Each entry is held_error_worst_na, threshold_worst_na and reference_na
+in nA, and "none" marks a run whose comparator check failed, so that it printed no threshold.
 
 .. list-table::
    :header-rows: 1
@@ -553,59 +466,72 @@ took 83 to 89 s a run (two draws and the run without mismatch).
      - sf_cold
      - fs_hot
    * - none
-     - 111
-     - 143
-     - 84
-     - 97
-     - 94
+     - 0.748, 1.01, 512.1
+     -
+     -
+     -
+     -
    * - 1
-     - 149
-     - 115
-     - 120
-     - 115
-     - 136
+     - 0.693, 0.72, 514.3
+     - 0.616, 2.98, 514.1
+     - 0.896, 0.76, 514.6
+     - 0.416, none, 514.6
+     - 1.218, 1.77, 514.1
    * - 2
-     - 144
-     - 114
-     - 116
-     - 107
-     - 132
+     - 0.662, 1.20, 512.3
+     - 0.657, none, 511.8
+     - 0.922, 0.16, 512.7
+     - 0.288, 3.03, 512.2
+     - 1.238, none, 512.3
    * - 3
-     - 145
-     - 115
-     - 121
-     - 114
-     - 138
+     - 0.712, 1.27, 506.8
+     - 0.691, none, 505.3
+     - 0.993, 0.86, 507.9
+     - 0.437, 4.03, 505.7
+     - 1.257, none, 507.5
    * - 4
-     - 116
-     - 133
-     - 109
-     - 118
-     - 117
+     - 0.807, 1.10, 512.1
+     - 0.698, none, 511.6
+     - 1.062, 0.98, 512.6
+     - 0.394, 3.41, 512.0
+     - 1.375, none, 512.2
    * - 5
-     - 113
-     - 129
-     - 118
-     - 117
-     - 128
+     - 0.696, 0.69, 513.1
+     - 0.714, none, 512.8
+     - 0.971, 0.39, 513.5
+     - 0.406, 2.49, 513.2
+     - 1.196, 3.81, 513.0
    * - 6
-     - 114
-     - 127
-     - 111
-     - 113
-     - 120
+     - 0.715, 1.32, 512.3
+     - 0.701, 6.12, 511.8
+     - 0.963, 0.92, 512.8
+     - 0.421, 3.34, 512.2
+     - 1.267, 4.19, 512.3
    * - 7
-     - 117
-     - 144
-     - 86
-     - 106
-     - 93
+     - 0.810, 1.63, 512.2
+     - 0.750, none, 511.6
+     - 1.112, 0.93, 512.7
+     - 0.445, none, 512.0
+     - 1.353, 4.48, 512.2
    * - 8
-     - 122
-     - 152
-     - 90
-     - 111
-     - 104
+     - 0.774, none, 517.2
+     - 0.637, none, 517.8
+     - 1.073, 1.18, 517.0
+     - 0.401, none, 518.2
+     - 1.293, 3.87, 516.5
+
+The reference spreads from 505.3 to 518.2 nA over the draws, so the model takes each draw's own
+figure. Thresholds run from 0.16 to 6.12 nA where they are printed. On 13 of the 41 runs the
+comparator check finds that cmp does not follow its input's swing after the reset kick, mostly at
+the cold corners. The likely cause is that the comparator zeroes while bus_sum still switches
+(design notes, Comparator zero taken while the bus switches), but it has not been traced on these
+runs. Every held error at fs_hot and three at
+ff_hot exceed the 1 nA of the held_error row, which the hold bench judges without mismatch. The
+worst entries sit at the 1024 nA ends of the ladder.
+
+The 41 runs took 118.6 to 154.7 s of CPU each, as model.sh prints it, and 5561 s in all, eight runs
+at a time in that CI run. With no other run beside it, ``signoff sim signoff/nanoamp.toml model
+--corner tt --samples 2 -j 1`` took 83 to 89 s a run at commit 6d8502c.
 
 Before the core was drawn, the same bench ran on the core's schematic at commit a06f533
 (``signoff sim signoff/nanoamp.toml mismatch --corner C --schematic --samples 8``, under the
@@ -726,3 +652,59 @@ their own, so the cells' draws differ from those above, while the reference come
 
 At fs_hot one draw still holds a cell more than 1 nA off (1.011 nA), and draw 8 at sf_cold still
 gives no figures.
+
+Sign-off time
+-------------
+
+One .ci/run on a clean clone of commit 5b97a6a, with an empty HOME on the eight-core machine, took
+1868 s of wall time and 13,184 s of CPU (220 CPU minutes). For its first 24 minutes two comparator
+bench runs outside CI shared the machine. The sign-off took 1839 s, 215 s for the core's own
+configuration and 1624 s for signoff/nanoamp.toml. The table gives each bench's time summed over
+its runs, as wall time of each single-threaded run (the model bench as the CPU time model.sh
+prints).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Longest run (s)
+   * - model
+     - 41
+     - 5561
+     - 155
+   * - convert
+     - 5
+     - 3021
+     - 618
+   * - ramp
+     - 5
+     - 1114
+     - 238
+   * - wake
+     - 5
+     - 1080
+     - 227
+   * - hold
+     - 5
+     - 850
+     - 177
+   * - doubling (its row, core_doubling and the planted fault)
+     - 15
+     - 1438
+     - 111
+   * - power
+     - 1
+     - 304
+     - 304
+   * - bias_start and loop
+     - 10
+     - 149
+     - 24
+
+The first whole run with the extracted core (commit a06f533) took 248 CPU minutes without the model
+bench. KLU, a 50 ns step limit and stopping wake, ramp and power once they have read their figures
+brought the same benches from about 248 to about 127 CPU minutes, and the model bench's 41 runs
+added 93. The run stays over the 150 CPU minutes that CI allows, and model_run_time stands in
+signoff/pending.

@@ -34,40 +34,42 @@ terminal voltage the next cell samples at.
 ## Results
 
 The core (cells A, B, C and the comparator) is drawn by a short Magic script (`layout/nanoamp_core.tcl`)
-and passes DRC in the kit's KLayout deck and Magic's full rules, with an LVS match. Every bench that
-instantiates it simulates its extracted netlist, so the rows below that say so come from the
-extracted core with every other block as transistors. The loop bench breaks the cell open and runs
-its schematic. The figures are from one whole run of `.ci/run` on a clean clone (both sign-off
-configurations), at commit a06f533. Rows that miss stand in `signoff/pending` with their reasons.
+and passes DRC in the kit's KLayout deck and Magic's full rules, with an LVS match. The J sources
+of the three cells are drawn as one common-centroid row of w=1 um units. Every bench that
+instantiates the core simulates its extracted netlist, with every other block as transistors from
+its schematic, which is why signoff/nanoamp.toml reports those rows as met on the schematic. The
+loop bench breaks the cell open and runs its schematic. The figures are from one whole run of
+`.ci/run` on a clean clone of commit 5b97a6a (both sign-off configurations). Margin is the distance
+from the worst corner to the limit. Rows that miss stand in `signoff/pending` with their reasons.
 Active power leaves out the sequencer, which runs as RTL in d_cosim, and power-down current leaves
 out the input current.
 
-| Row | Netlist | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|---|
-| codes (LSB from ideal, worst of 341, 3, 509 nA) | extracted core | 0 at tt, 2 elsewhere | 0 (170, 1, 254) | 0 | 0 | 0 | 1 (170, 2, 254) |
-| held_error_na | extracted core | 1 | 0.329 | 0.523 | 0.320 | 0.414 | 0.630 |
-| doubling_error_na | extracted core | 3 | 0.456 | 1.448 | 0.475 | 0.454 | 1.620 |
-| core_doubling (own configuration) | extracted core | 3 | 0.456 | 1.448 | 0.475 | 0.454 | 1.620 |
-| phase_margin_deg (sampling loop) | cell schematic | at least 45 | 88.6 | 65.0 | 87.4 | 88.2 | 87.4 |
-| settle_us (bias start-up) | schematic | 50 | 14.4 | 21.2 | 9.3 | 23.5 | 18.7 |
-| wake_us after power-down | extracted core | 200 | 156 | 156 | 156 | 156 | 156 |
-| wake_us after a 100 us supply ramp | extracted core | 200 | 156 | 156 | 156 | 156 | 156 |
-| active_uw at 256 nA | extracted core | 70 | 39.4 | | | | |
-| power_down_na | extracted core | 100 | 5.4 | | | | |
+| Row | Netlist | Limit | Worst | Margin | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| codes_typical (LSB, 341, 3, 509 nA) | extracted core | 0 | 0 (tt) | 0 | 0 (170, 1, 254) | | | | |
+| codes_corners (LSB) | extracted core | 2 | 1 (ff_hot, fs_hot) | 1 | 0 | 0 | 1 (170, 1, 253) | 0 | 1 (170, 2, 254) |
+| held_error (nA) | extracted core | 1 | 0.617 (fs_hot) | 0.383 | 0.323 | 0.527 | 0.312 | 0.415 | 0.617 |
+| doubling_error (nA) | extracted core | 3 | 1.645 (fs_hot) | 1.355 | 0.484 | 1.398 | 0.383 | 0.473 | 1.645 |
+| core_doubling (nA, own configuration) | extracted core | 3 | 1.645 (fs_hot) | 1.355 | 0.484 | 1.398 | 0.383 | 0.473 | 1.645 |
+| cell_loop phase margin (deg) | cell schematic | at least 45 | 64.9 (ss_cold) | 19.9 | 88.6 | 64.9 | 87.4 | 88.2 | 87.4 |
+| bias_startup (us) | schematic | 50 | 31.3 (ss_cold) | 18.7 | 10.7 | 31.3 | 9.1 | 20.6 | 13.3 |
+| wake_from_power_down (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
+| wake_from_supply_ramp (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
+| active_power at 256 nA (uW) | extracted core | 70 | 39.7 (tt) | 30.3 | 39.7 | | | | |
+| power_down_current (nA) | extracted core | 100 | 5.4 (tt) | 94.6 | 5.4 | | | | |
+| logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | 0 | 0 | | | | |
 
 The drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold
-node trunk stopped short so that every hold capacitor floats, is caught. The core takes 16,216 um2 and 977 fF of wiring
-capacitance, with the J sources of A, B and C drawn as a common-centroid row (commit 608ff9a, `doc/results.rst`).
+node trunk stopped short so that every hold capacitor floats, is caught. The core takes
+16,216 um2 and 977 fF of wiring capacitance.
 
-On the extracted core the comparator latches high as its reset opens, because its output's wiring
-couples 4.70 fF onto its first stage's input. The model bench's comparator checks fail on 44 of its
-45 runs, and a scratch transfer deck at tt converts 247 to 255 nA to 128 (ideal 123 to 127). The
-layout change that this needs is still open (model_comparator_extracted in `signoff/pending`).
-
-The sequencer's reset test in Icarus finds no unknown output. The real-number model and the
-sequencer's flow are not built, so their rows are open. The per-corner detail, the transfer sweep
-at tt and ss_cold (every one of fifteen codes exact), the crossings of the specification's ranges
-and the model bench's per-draw figures are in `doc/results.rst`.
+The model bench runs in every sign-off for the sndr row's 8 draws at five corners, and its
+per-draw figures are in `doc/results.rst`. The real-number model, the SNDR measurement, the
+sequencer's self-checking bench and its flow are not built, so model_agreement, sndr, logic_bench
+and the flow rows are open. The whole .ci/run took 1868 s and 220 CPU minutes, over the 150 that
+CI allows, and the sign-off took 1839 s, with the model bench (41 runs, 93 CPU minutes) and convert
+(618 s a corner at most) the longest. The per-corner detail, the transfer sweep at tt and ss_cold,
+the crossings of the specification's ranges and the comparator bench are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
