@@ -44,13 +44,13 @@ lint:
 convert: cosim layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-# fifteen conversions in three decks at tt and ss_cold, kept out of CI
+# twenty conversions in four decks at tt and ss_cold, kept out of CI
 # TRANSFER_FLAGS=--schematic runs the core's schematic in place of its extracted netlist.
 TRANSFER_FLAGS ?=
 transfer: cosim layout
 	mkdir -p build/signoff
-	for corner in tt ss_cold; do for part in 1 2 3; do echo $$corner $$part; done; done | \
-	xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) transfer_$$1 --corner $$0 $(TRANSFER_FLAGS) \
+	for corner in tt ss_cold; do for part in 1 2 3 4; do echo $$corner $$part; done; done | \
+	xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) transfer_$$1 --corner $$0 $(TRANSFER_FLAGS) \
 		--out build/signoff/transfer_$$0_$$1 > build/signoff/transfer_$$0_$$1.log 2>&1; \
 		status=$$?; grep -h "^input" build/signoff/transfer_$$0_$$1/spec/transfer_$$1/$$0/run.log; \
 		tail -n 3 build/signoff/transfer_$$0_$$1.log; exit $$status'

@@ -16,7 +16,7 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VIREF_RETURN iref_return 0 0.600
 CREF iref 0 1p
-XREF iref vnref vncas ref_spare 0 vdd vdd 0 vdd 0 ref_sink
+XREF iref vnref vncas ref_spare vdd 0 vdd vdd 0 vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * cell sources return near the cells' sampling voltage
@@ -52,7 +52,7 @@ XD_ref_on sum ref_on_on ref_on_off vdd 0 switch_driver
 XD_ref_dump sum_park ref_dump_on ref_dump_off vdd 0 switch_driver
 XD_sum_park sum_park sum_park_on sum_park_off vdd 0 switch_driver
 XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd 0 switch_driver
-XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
+XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 reset_driver
 
 * one bus_sum with its own loads, held cells, reference and comparator
 * The four decisions take +256 nA, inet, -256 nA and inet, so inet follows both results.
@@ -91,7 +91,7 @@ IREFB 0 irefb 512n
 RREFB irefb iref_return 10g
 CREFB irefb 0 1p
 VREF_SUM bus ref_out 0
-XREFB irefb vnrefb vncas ref_out ref_on_on ref_on_off ref_dump_on ref_dump_off vdd 0 ref_sink
+XREFB irefb vnrefb vncas ref_out park ref_on_on ref_on_off ref_dump_on ref_dump_off vdd 0 ref_sink
 
 * bus loads
 * wire estimate

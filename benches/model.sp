@@ -9,7 +9,7 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VREF_RETURN iref_return 0 0.600
 CREF iref 0 1p
-XREF iref vnref vncas ref_out ref_on_on ref_on_off ref_on_off ref_on_on vdd 0 ref_sink
+XREF iref vnref vncas ref_out park ref_on_on ref_on_off ref_on_off ref_on_on vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * sampling drivers
@@ -30,7 +30,7 @@ XD_a_park a_park a_park_on a_park_off vdd 0 switch_driver
 XD_b_park b_park b_park_on b_park_off vdd 0 switch_driver
 XD_c_park c_park c_park_on c_park_off vdd 0 switch_driver
 XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd 0 switch_driver
-XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 switch_driver
+XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd 0 reset_driver
 XD_ref_on ref_on ref_on_on ref_on_off vdd 0 switch_driver
 XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd 0 switch_driver
 

@@ -115,19 +115,25 @@ while k < cycles
   end
   let net[k] = into_a + into_b - into_reference
 
-  * swing at the comparator's input since its reset in P2, read on the core's cmp_node port
-  * because cmp_in follows bus_sum with a lag where the route switch conducts poorly
-  let at = t2 - 10n
-  let parked = missing
-  meas tran parked find v(cmp_node) at=$&at
+  * swing at the comparator's input since its reset opened in P3, read on the core's cmp_node
+  * port because cmp_in follows bus_sum with a lag where the route switch conducts poorly
+  let released = missing
+  meas tran released when v(cmp_reset_on)=$&vh fall=1 td=$&t2
+  if released > t3
+    echo "check: cycle $&k: the comparator reset did not open in P3"
+    let comparator_ok = 0
+    let released = t2
+  end
+  let zeroed = missing
+  meas tran zeroed find v(cmp_node) at=$&released
   let at = t3 - 10n
   let ending = missing
   meas tran ending find v(cmp_node) at=$&at
-  if parked > 1e29 or ending > 1e29
+  if zeroed > 1e29 or ending > 1e29
     echo "check: cycle $&k: a bus voltage was not measured"
     let comparator_ok = 0
   end
-  let swing[k] = ending - parked
+  let swing[k] = ending - zeroed
 
   * where the comparator sits against the bus in a test
   * cmp kicks high as the reset opens and settles within about 50 ns at tt, so only the part
@@ -137,14 +143,8 @@ while k < cycles
   let lower[k] = -1
   let upper[k] = 1
   if test[k] <> 0
-    let released = missing
-    meas tran released when v(cmp_reset_on)=$&vh fall=1 td=$&t2
-    if released > t3
-      echo "check: cycle $&k: the comparator reset did not open in P3"
-      let comparator_ok = 0
-    end
     let after = released + 150n
-    let bus_swing = v(cmp_node) - parked
+    let bus_swing = v(cmp_node) - zeroed
     let window = (time gt after) * (time lt t3)
     let high = window * (v(cmp) gt vh)
     let low = window * (v(cmp) lt vh)
@@ -163,7 +163,7 @@ while k < cycles
     if turn > 0
       let level = missing
       meas tran level find v(cmp_node) at=$&turn
-      let trip[k] = level - parked
+      let trip[k] = level - zeroed
     end
   end
   let k = k + 1
@@ -267,7 +267,7 @@ while k < cycles
   let k = k + 1
 end
 
-* comparator trip against its input's parked voltage
+* comparator trip against its input's voltage at the reset's release
 * Tests that turn late give it directly. Otherwise it lies between the highest swing seen with
 * cmp low and the lowest seen with it high, and half that gap is kept as its uncertainty.
 let trips = 0
@@ -322,7 +322,7 @@ let trip_mv = trip_bus*1e3
 let spread_mv = trip_spread*1e3
 let low_mv = bound_low*1e3
 let high_mv = bound_high*1e3
-echo "comparator trip $&trip_mv mV +- $&spread_mv mV above its parked input, $&trips late turns, bounds $&low_mv to $&high_mv mV"
+echo "comparator trip $&trip_mv mV +- $&spread_mv mV above its input at release, $&trips late turns, bounds $&low_mv to $&high_mv mV"
 
 * input swing per nA of net current at the decision edge, fitted over the tests
 let tests = 0

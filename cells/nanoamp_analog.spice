@@ -24,7 +24,7 @@ XD_b_park b_park b_park_on b_park_off vdd vss switch_driver
 XD_c_park c_park c_park_on c_park_off vdd vss switch_driver
 XD_sum_park sum_park sum_park_on sum_park_off vdd vss switch_driver
 XD_cmp_in cmp_in cmp_in_on cmp_in_off vdd vss switch_driver
-XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd vss switch_driver
+XD_cmp_reset cmp_reset cmp_reset_on cmp_reset_off vdd vss reset_driver
 XD_ref_on ref_on ref_on_on ref_on_off vdd vss switch_driver
 XD_ref_dump ref_dump ref_dump_on ref_dump_off vdd vss switch_driver
 XD_clamp_on clamp_on clamp_on_on clamp_on_off vdd vss switch_driver
@@ -63,7 +63,7 @@ XPARK park vbp vbpc vbnc vdd vss park_load
 XCLAMP clamp_node vdd vss vbp_aux vdd vss bus_clamp
 
 * reference and bias
-XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
+XREF iref vnref vncas bus_sum park ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux pd pdb vdd vss bias_gen
 
 * wire load estimates, not devices
