@@ -32,6 +32,12 @@ let vh = v(vdd)[0]/2
 let vlow = 0.6*vh
 let vhigh = 1.4*vh
 
+* inputs of the three frames
+let pin = vector(3)
+let pin[0] = 341n
+let pin[1] = 3n
+let pin[2] = 509n
+
 * codes at the three valid pulses
 let ideal = vector(3)
 let ideal[0] = 170
@@ -65,7 +71,18 @@ while n < 3
   if error > worst
     let worst = error
   end
-  echo "code_$&n = $&code"
+  if missing = 0
+    let input_na = pin[n]*1e9
+    let expected = ideal[n]
+    set bits = ""
+    let bit = 7
+    while bit >= 0
+      let digit = floor(code/2^bit) - 2*floor(code/2^(bit + 1))
+      set bits = "$bits$&digit"
+      let bit = bit - 1
+    end
+    echo "input $&input_na nA code $bits ($&code) ideal $&expected"
+  end
   let n = n + 1
 end
 * a missing valid pulse or bit leaves the figure unprinted
@@ -89,12 +106,6 @@ let iref_sink = sign(@m.xdut.xref.xon.msky130_fd_pr__nfet_01v8_lvt[vds])*@m.xdut
 * the clamp switch is off through P4, so its two magnitudes bound what reaches bus_sum
 let iclamp = @m.xdut.xs_clamp_sum.xmn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xs_clamp_sum.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 let inet = ia + ib - iref_sink
-
-* inputs of the three frames
-let pin = vector(3)
-let pin[0] = 341n
-let pin[1] = 3n
-let pin[2] = 509n
 
 * per bit at the end of P3 and P4, and each clock's end for the terminal extremes
 * A decision edge with cmp inside the bridge's unknown band counts as unknown.
