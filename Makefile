@@ -46,7 +46,7 @@ lint:
 CONVERT_OUT := build/signoff/convert
 convert: cosim layout
 	@rm -rf $(CONVERT_OUT) && mkdir -p build/signoff
-	@echo "converting 341, 3 and 509 nA at tt, which takes 5 to 10 minutes (log in $(CONVERT_OUT).log)"
+	@echo "converting 341, 3 and 509 nA at tt, which takes several minutes (log in $(CONVERT_OUT).log)"
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt --out $(CONVERT_OUT) > $(CONVERT_OUT).log 2>&1; \
 	status=$$?; \
 	log=$(CONVERT_OUT)/spec/convert/tt/run.log; \
