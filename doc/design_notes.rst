@@ -446,6 +446,16 @@ Comparator failure hid the cells' figures
    do. At tt on the extracted core, draw 1 now shows held_error_worst_na = 0.823 and
    reference_na = 514.347, and no threshold (model bench, commit 6d8502c).
 
+Phase controls copied from the sequencer
+   benches/model_deck.py writes its own table of the controls in each phase, so a change to
+   rtl/nanoamp_seq.sv would reach the converter and not the block runs that feed the model, and
+   nothing showed the difference. tests/sequence_test.py now runs the sequencer in Icarus through
+   its wake state and two frames whose decisions alternate bit by bit, and fails when the deck
+   sets any control that it drives or asserts on otherwise than the sequencer in any phase of
+   bit 0 or of a residue bit, or in the wake state. At commit 6338601 the deck matched the RTL on
+   all 22 compared controls, and the planted swap of a_x and b_x in a residue bit's P2 was
+   caught (`python3 tests/sequence_test.py`, RTL in Icarus).
+
 Benches
 -------
 
@@ -461,6 +471,15 @@ Sign-off over its time
 
    The kick is bus_sum's own first step in P3, which the comparator takes as signal (see
    Comparator zero taken while the bus switches).
+
+make convert failed after printing its codes
+   The target ran `signoff sim signoff/nanoamp.toml convert --corner tt` and passed on its exit
+   status. At commit dddd6a6 that run printed the codes 170, 1 and 254 (extracted core, tt) and
+   exited 1, because model_agreement, which the convert bench also feeds, had no value, so
+   `make convert` ended with an error although the conversion had run. The deck now prints one
+   line a conversion with the input, the code in binary and decimal and the ideal code, and the
+   target judges the run by those three lines and code_error_lsb alone. It keeps the report of
+   `signoff sim` in build/signoff/convert.log and fails when a code is missing.
 
 Open failures
 -------------

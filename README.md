@@ -86,11 +86,33 @@ Convert the three test currents at typical and print the codes:
 make convert
 ```
 
+This runs the convert bench at tt on the extracted core and prints each input current with its
+code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit 5922791
+with an empty HOME (`env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT make convert`) it took
+3 min 17 s, builds included, and printed:
+
+```
+converting 341, 3 and 509 nA at tt, which takes several minutes (log in build/signoff/convert.log)
+input 341 nA code 10101010 (170) ideal 170
+input 3 nA code 00000001 (1) ideal 1
+input 509 nA code 11111110 (254) ideal 254
+```
+
+The target ends with status 0 once all three codes have come out, whatever they read, and fails
+when any is missing. The codes are judged by the sign-off. `signoff sim` itself exits non-zero
+until model_agreement is measured, because convert feeds that row too, so its report is kept in
+`build/signoff/convert.log` and not shown.
+
 Run the project's tests and the whole sign-off, then print what is still open:
 
 ```
 make test
 ```
+
+The tests run before the sign-off. Besides the sequencer's own testbench and the model bench's
+measures, they run the sequencer in Icarus and fail when the model bench's deck sets any control
+otherwise than the sequencer in some phase, and they check that a planted swap of two controls
+is caught.
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
