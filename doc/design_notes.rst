@@ -479,7 +479,9 @@ make convert failed after printing its codes
    `make convert` ended with an error although the conversion had run. The deck now prints one
    line a conversion with the input, the code in binary and decimal and the ideal code, and the
    target judges the run by those three lines and code_error_lsb alone. It keeps the report of
-   `signoff sim` in build/signoff/convert.log and fails when a code is missing.
+   `signoff sim` in build/signoff/convert.log and fails when a code is missing. On a clean clone
+   of commit 5922791 with an empty HOME it printed 170, 1 and 254 against ideal codes of 170, 1
+   and 254 (extracted core, tt) and ended with status 0.
 
 Open failures
 -------------
