@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench transfer crossings model switch layout layout-plot test signoff lock clean
+.PHONY: all cosim lint convert bench transfer crossings model switch noise layout layout-plot test signoff lock clean
 
 all: cosim
 
@@ -74,6 +74,21 @@ model: cosim layout
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 -j 3 \
 			--out build/signoff/model_$$corner || status=1; \
 	done; exit $$status
+
+# sampled and transferred noise of one si_cell at every corner, from .noise
+NOISE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+NOISE_BENCHES := noise_sample noise_transfer
+noise:
+	mkdir -p build/signoff
+	sed -E 's/ klu([" ])/\1/' $(CONFIG) > build/noise.toml
+	! grep -q klu build/noise.toml
+	cat benches/noise.toml >> build/noise.toml
+	@status=0; for corner in $(NOISE_CORNERS); do for bench in $(NOISE_BENCHES); do \
+		$(SIGNOFF) sim build/noise.toml $$bench --corner $$corner \
+			--out build/signoff/$${bench}_$$corner > build/signoff/$${bench}_$$corner.log 2>&1 || status=1; \
+		echo "== $$bench $$corner"; \
+		grep -E '^[a-z_]+ = ' build/signoff/$${bench}_$$corner/spec/$$bench/$$corner/run.log || status=1; \
+	done; done; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold
