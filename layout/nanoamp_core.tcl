@@ -296,6 +296,7 @@ set cell_x(b) 40.0
 set cell_x(c) 135.0
 set j_array_x 80.0
 set corridor 7.0
+set hold_cap 26
 
 foreach cell {a b c} {
     set x0 $cell_x($cell)
@@ -311,13 +312,16 @@ foreach cell {a b c} {
     # contact. The terminal is contacted at the strip's top end and the hold side, through the
     # bridge, below the channel centre. With metal1 on both strips each switch coupled about
     # 0.17 fF from the terminal to the hold node.
+    # The switches keep the x at which they were drawn beside the larger cascode and booster,
+    # so the hold node's routing and its couplings stay as they were.
     set switch_options {topc 0 viasrc 0 viadrn 0 diffcov 20}
     set strip_rise(${up}_SN) 0.5
     set strip_rise(${up}_SP) 0.5
     place_row n [expr {$x0 + $corridor}] [list \
         [list ${up}_M $nlvt 1.6 12 1 [list vss $xn] $g] \
-        [list ${up}_MC $nlvt 9 6 1 [list $xn $term] $nc] \
-        [list ${up}_BN $nlvt 4 4 1 [list vss $nc] $xn] \
+        [list ${up}_MC $nlvt 4.5 3 1 [list $xn $term] $nc] \
+        [list ${up}_BN $nlvt 1 1 1 [list vss $nc] $xn] \
+        [list at [expr {$x0 + 35.09}]] \
         [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s $switch_options] \
         [list ${up}_DN $nlvt 0.445 0.15 1 {- -} $sb]]
 
@@ -336,7 +340,7 @@ foreach cell {a b c} {
     trunk $xn [expr {$slot + 0.8}] {ch0 ch1}
     trunk $nc [expr {$slot + 1.6}] {ch0 ch1 ch2}
 
-    # The clocks' trunks stand in the gap between the cascode and the booster, so their
+    # The clocks' trunks stand in the gap between the booster and the switches, so their
     # tracks never pass under the memory device, whose gate coupled more to the upper clock.
     set clock_x [expr {$x0 + 28.75}]
     trunk $s $clock_x {ch0 ch1}
@@ -347,7 +351,7 @@ foreach cell {a b c} {
     # line on its right ties the capacitor's bottom plate and screens the next cell's terminal
     # trunk.
     set lead_x [expr {$x0 + 38.8}]
-    set via_y [capacitor ${up}_CH 25 [expr {$lead_x - 11.03}] $lead_x]
+    set via_y [capacitor ${up}_CH $hold_cap [expr {$lead_x + 1.47 - $hold_cap / 2.0}] $lead_x]
     trunk vss [expr {$lead_x + 0.8}] {ch0/vss:guard ch0/vss:shield ch1} "" [expr {$cap_bottom + 1.0}]
     touch_track ch0 vss:shield [expr {$x0 + $corridor}]
 
