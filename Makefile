@@ -75,9 +75,9 @@ model: cosim layout
 			--out build/signoff/model_$$corner || status=1; \
 	done; exit $$status
 
-# sampled and transferred noise of one si_cell at every corner, from .noise
+# sampled and transferred noise of one si_cell at every corner, from .noise, and its settling
 NOISE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-NOISE_BENCHES := noise_sample noise_transfer
+NOISE_BENCHES := noise_sample noise_transfer settle
 noise:
 	mkdir -p build/signoff
 	sed -E 's/ klu([" ])/\1/' $(CONFIG) > build/noise.toml
