@@ -15,7 +15,7 @@ XJC t vbpc j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32
 XM x g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * Wide cascode runs near weak inversion and needs little headroom. It stays short, because above
 * a few MHz the capacitance on x lets its channel noise through to the hold node (37 uV at tt
-* with w=9 l=6, 13 uV now).
+* with w=9 l=6, 12 uV now).
 XMC t nc x vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * The booster holds the memory's drain at its own Vgs, about 0.4 V at tt, wherever the terminal
 * goes. A plain cascode on a fixed gate lost 0.1 to 0.3 nA each time a held cell drove a bus

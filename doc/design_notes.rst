@@ -57,6 +57,223 @@ Bus clamp ringing
    The clamp's two-pole sense loop oscillated with 0.24 to 0.34 V peak to peak. A 50 fF Miller
    capacitor across each sense stage fixed it.
 
+Cell noise
+----------
+
+ngspice's devices are silent in transient, so the noise of a sample is estimated from .noise, and
+every figure in this section is such an estimate on the cell's schematic, with bias_gen, ref_sink
+and the route switches as transistors. ``make noise`` runs three decks at the five corners through
+``signoff sim`` on a copy of the sign-off configuration without KLU, which breaks .noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Prints
+   * - noise_sample
+     - one cell sinking 256 nA from a 100 MOhm source through a route switch and 0.3 pF of bus
+     - the hold node's noise above 100 kHz, the cell's gm, and their product (sample_noise_na)
+   * - noise_transfer
+     - a held cell, its hold node tied through 1 GOhm to the voltage at which it sampled 256 nA,
+       driving a sampling cell through two route switches and 0.3 pF
+     - the share of the receiver's hold node noise that comes from the held cell and its route
+       switch, times the receiver's gm (driver_noise_na)
+   * - settle
+     - one cell sampling a current step from the same source and bus
+     - what is left of the step 2.4 us after it, in nA (settle_error_na)
+
+The gm is read from the bus current to the hold node at 1 kHz, well inside the loop's bandwidth.
+Noise below 100 kHz is left out because a sample is used one to three phases (2.5 to 7.5 us) after
+it is taken. A component slower than about 1/(4 x 2.5 us) is nearly the same in the sampled and in
+the held current and cancels, and above it the two are independent. noise_sample gives the noise a
+cell takes into its own sample (s), and noise_transfer the noise that the cell driving the bus adds
+to that sample (d).
+
+Input-referred estimate
+   We follow one conversion through the sequencer's phase table. In bit 0, A and B each sample the
+   input, which adds s to each, and no cell drives them. In P4, C samples 2R less the reference with
+   A and B driving, which adds C's s and a d from each of A and B. The first residue thus carries
+   three s and two d. Because the input equals D0 x 256 nA plus half the first residue, these
+   reach the input at a quarter of their power.
+
+   In bit k (1 to 7), A and B sample C's residue in P1 and P2. That adds two s, and two d from C,
+   which drives twice at different times, to the current that bit k compares, at 1/4^(k+1) in
+   power. In P4, C's new sample adds its own s and a d from each of A and B, but only the
+   residues of bits 1 to 6 are used again. Summing, with each sum over the bits close to 1/12, the
+   input sees
+
+      n² = 1.000 s² + 0.833 d²
+
+   so with s equal to d about 1.83 times one sample's noise power. With 2 nA steps the
+   quantisation adds 0.577 nA rms, and a -0.2 dBFS sine (250.2 nA peak, 176.9 nA rms) gives
+
+      SNDR = 20 log10(176.9 nA / sqrt(n² + (0.577 nA)²))
+
+   For example, the first cut at tt has s = 0.935 nA and d = 0.812 nA, so n = 1.19 nA and the
+   SNDR is 42.5 dB. Reaching 45 dB needs n below 0.81 nA, which is about 0.6 nA for s with d a
+   little lower. Distortion, the comparator's and the reference's noise, and the input's own
+   noise come on top.
+
+   The first cut's worst corner is sf_cold at 42.1 dB, against the 44 dB of the specification's
+   sndr row (``make noise`` at commit 5a61853, per corner in the results).
+
+Cascode noise above the loop's bandwidth
+   In the first cut the hold node took 92.9 uV at tt: 65.5 uV from the memory, 46.8 uV from the
+   two J units, 37.4 uV from the memory's cascode, 21.9 uV from the sampling and route switches and
+   12.2 uV from the booster (noise_sample, tt, commit 5a61853). The cascode's share is large for a
+   device that should add little. Spectra from a scratch copy of noise_sample showed it rising
+   with frequency up to 6 to 10 MHz, well above the loop's crossover near 1 MHz. This fits the
+   capacitance on x (the cascode's own gate and source, the booster's gate) letting the cascode's
+   channel noise through to the terminal once the booster no longer follows, where only the hold
+   capacitor filters it. Smaller devices on x took most of it away.
+
+   The cascode went back to w=4.5 l=3 and the booster to w=1 l=1, both at the W/L they had. With
+   the 26 um capacitor below, the cascode gives 11.9 uV and the booster 2.3 uV at tt (``make
+   noise`` at commit c3d26a0). The w=9 l=6 cascode came before the booster (see Memory near
+   triode at 2.56 uA and 85 C), and with the booster in place the shorter device leaves the hold
+   error well inside its row. The hold error and the loop's phase margin moved little (see the results). At
+   the same capacitor the settle bench's worst residue at fs_hot rose from 0.034 nA to 0.049 nA
+   with the smaller cascode, which was not traced further.
+
+Hold capacitor against the one-clock window
+   A larger hold capacitor lowers every share, but the loop's time constant grows with it, and
+   bits 1 to 7 give each sample one clock with a window of about 2.4 us. The settle bench steps
+   a sampling cell's source as the converter does: 0 to 512 nA and back, sunk and sourced, and
+   0 to 640 nA sourced, the most that a wrong decision leaves. It reads the hold node 2.4 us after
+   the step and turns what is left into nA with the cell's gm, which it takes from a 2 nA step
+   later in the run. The worst corner is fs_hot, where the 640 nA step ends with the memory at
+   about 0.9 uA and the lowest gm, and the first cut leaves 0.038 nA there.
+
+   We kept that residue near 0.1 nA, about a twentieth of an LSB, because it repeats in every
+   transfer and follows the signal, so it adds distortion rather than noise. The capacitor went
+   from 25 um to 26 um square (676 um² against 625 um²), which leaves 0.084 nA at fs_hot.
+
+   The resized cell gives 43.1 dB at sf_cold, its worst corner, against 42.1 dB for the first
+   cut (``make noise`` at commit c3d26a0).
+
+Attempts on the noise
+   Every row below is a scratch copy of the cell and of the three decks taken at commit c3d26a0,
+   with only the sizes in the row changed, run through ``signoff sim`` as ``make noise`` runs them.
+   The estimate uses s and d at sf_cold, the worst corner for noise, and the residue is the
+   settle bench's worst at fs_hot, the worst corner for settling.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cascode, booster, memory (w/l)
+        - Capacitor (um)
+        - s (nA)
+        - d (nA)
+        - Estimate (dB)
+        - Residue (nA)
+      * - 9/6, 4/4, 1.6/12 (first cut)
+        - 25
+        - 0.998
+        - 0.854
+        - 42.1
+        - 0.038
+      * - 9/6, 4/4, 1.6/12
+        - 30
+        - 0.825
+        - 0.714
+        - 43.4
+        - 0.43
+      * - 9/6, 4/4, 1.6/12
+        - 40
+        - 0.603
+        - 0.528
+        - 45.3
+        - 7.1
+      * - 9/6, 1/1, 1.6/12
+        - 25
+        - 0.931
+        - 0.798
+        - 42.6
+        - 0.034
+      * - 4.5/3, 1/1, 1.6/12
+        - 25
+        - 0.889
+        - 0.772
+        - 42.9
+        - 0.049
+      * - 4.5/3, 1/1, 1.6/12 (resized cell)
+        - 26
+        - 0.859
+        - 0.747
+        - 43.1
+        - 0.084
+      * - 4.5/3, 1/1, 1.6/12
+        - 27
+        - 0.830
+        - 0.724
+        - 43.3
+        - 0.14
+      * - 4.5/3, 1/1, 1.6/12
+        - 28
+        - 0.803
+        - 0.702
+        - 43.5
+        - 0.22
+      * - 4.5/3, 1/1, 1.6/12
+        - 30
+        - 0.753
+        - 0.660
+        - 43.9
+        - 0.50
+      * - 4.5/3, 1/1, 1.6/12
+        - 35
+        - 0.649
+        - 0.572
+        - 44.8
+        - 2.5
+      * - 4.5/3, 1/1, 1.6/12
+        - 37
+        - 0.614
+        - 0.542
+        - 45.2
+        - 4.0
+      * - 4.5/3, 1/1, 1.6/20
+        - 22
+        - 0.773
+        - 0.674
+        - 43.8
+        - 0.13
+      * - 4.5/3, 1/1, 1.6/20
+        - 26
+        - 0.672
+        - 0.591
+        - 44.6
+        - 0.79
+
+   The last two rows use a memory in stronger inversion, which the cell cannot take alone (see
+   below).
+
+Why 45 dB is out of reach in the cell
+   The sampling loop sets both the settling and the noise. Its time constant is the hold node's
+   capacitance over the memory's gm, and the noise it integrates falls as that capacitance grows,
+   so for a given time constant the sampled noise power goes roughly as the sum of the memory's
+   and the J source's gm over the time constant. The memory's gm is fixed by its Vgs, which the
+   dummy load and the park load copy, so that the input pin and the park node sit where the cells
+   sample. J's gm is fixed by the w=1 l=4 unit, which the bias generator's diode and every J copy
+   share. Inside the cell only the time constant and the cascode's share are left, and the
+   cascode's share is already small.
+
+   45 dB at sf_cold needs s near 0.6 nA. With this memory and J that takes a 37 um capacitor,
+   which leaves 4.0 nA of a 640 nA step at fs_hot after the window, about 50 times the 0.084 nA
+   of the resized cell and twice an LSB in every transfer. With the memory at w=1.6 l=20, whose gm
+   is 22% lower, a 22 um capacitor leaves 0.13 nA and gives 43.8 dB, against 43.3 dB for this
+   memory at 27 um and 0.14 nA, so even that change, with the dummy and park loads following it,
+   falls short. The levers left are outside the cell: J units
+   with source degeneration (J gives 38.6 uV of the first cut's 80.7 uV at sf_cold), applied
+   to the bias generator's diode as well so that J keeps its ratio, or a longer sampling window
+   from the sequencer, since each doubling of the window allows about twice the capacitor at the
+   same residue. Neither was tried here.
+
+   The best estimate is therefore 43.1 dB at sf_cold for the resized cell, under the 44 dB of the
+   specification's sndr row and the 45 dB aimed at. The sndr row itself is judged on the model,
+   which is not built yet.
+
 Reference and bias
 ------------------
 
