@@ -679,6 +679,12 @@ Sign-off over its time
    The kick is bus_sum's own first step in P3, which the comparator takes as signal (see
    Comparator zero taken while the bus switches).
 
+Settle bench stopped at ss_cold
+   With the hold bench's options (abstol=1e-15, chgtol=1e-17) the settle bench stopped at
+   ss_cold with a time step too small at the 2 nA step that gives the cell's gm, at 11 us and
+   again with the step moved to 11.5 us. The settle bench keeps reltol=1e-5 and vntol=1e-7 and
+   leaves abstol and chgtol at their defaults, and then finishes at every corner.
+
 Open failures
 -------------
 

@@ -708,3 +708,226 @@ bench. KLU, a 50 ns step limit and stopping wake, ramp and power once they have 
 brought the same benches from about 248 to about 127 CPU minutes, and the model bench's 41 runs
 added 93. The run stays over the 150 CPU minutes that CI allows, and model_run_time stands in
 signoff/pending.
+
+Cell noise and the resized cell
+-------------------------------
+
+The sampled noise comes from ``make noise``, which runs .noise with KLU off, so every noise figure
+here is a .noise estimate on the cell's schematic (with bias_gen, ref_sink and the route switches
+as transistors), not a transient. The first cut's figures are from commit 5a61853 and the resized
+cell's (cascode w=4.5 l=3, booster w=1 l=1, 26 um hold capacitor) from commit c3d26a0. The first
+cut's settle row is the settle deck of commit c6772f3 run on the first cut's cell in a scratch
+tree, because the deck came after it. The estimate is the one in the design notes, with s the
+sample noise and d the driver noise below, against a -0.2 dBFS sine and 2 nA quantisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - hold node above 100 kHz (uV), first cut
+     - 92.9
+     - 71.2
+     - 110.8
+     - 80.7
+     - 101.7
+   * - hold node above 100 kHz (uV), resized
+     - 80.3
+     - 64.1
+     - 94.9
+     - 69.4
+     - 88.5
+   * - gm (uS), first cut
+     - 10.07
+     - 12.08
+     - 8.29
+     - 12.36
+     - 8.39
+   * - gm (uS), resized
+     - 10.13
+     - 12.09
+     - 8.65
+     - 12.37
+     - 8.60
+   * - sample_noise_na, first cut
+     - 0.935
+     - 0.861
+     - 0.919
+     - 0.998
+     - 0.853
+   * - sample_noise_na, resized
+     - 0.813
+     - 0.776
+     - 0.821
+     - 0.859
+     - 0.761
+   * - driver_noise_na, first cut
+     - 0.812
+     - 0.765
+     - 0.835
+     - 0.854
+     - 0.760
+   * - driver_noise_na, resized
+     - 0.713
+     - 0.688
+     - 0.736
+     - 0.747
+     - 0.674
+   * - input-referred noise (nA), first cut
+     - 1.19
+     - 1.11
+     - 1.19
+     - 1.27
+     - 1.10
+   * - input-referred noise (nA), resized
+     - 1.04
+     - 1.00
+     - 1.06
+     - 1.10
+     - 0.98
+   * - SNDR estimate (dB), first cut
+     - 42.5
+     - 43.0
+     - 42.5
+     - 42.1
+     - 43.1
+   * - SNDR estimate (dB), resized
+     - 43.4
+     - 43.7
+     - 43.3
+     - 43.1
+     - 43.8
+   * - settle_error_na, first cut
+     - 0.010
+     - 0.003
+     - 0.012
+     - 0.001
+     - 0.038
+   * - settle_error_na, resized
+     - 0.024
+     - 0.010
+     - 0.029
+     - 0.003
+     - 0.084
+
+The shares of the hold node's noise at tt were 65.5 uV (memory), 46.8 uV (J units), 37.4 uV
+(cascode), 21.9 uV (switches) and 12.2 uV (booster) in the first cut, and are 61.9, 44.3, 11.9,
+20.6 and 2.3 uV in the resized cell. No corner reaches the 45 dB aimed at, and none reaches the
+44 dB of the sndr row. The design notes give the attempts and the reason.
+
+The other rows on the resized cell follow. The loop bench runs the cell's schematic
+(``signoff sim signoff/nanoamp.toml loop --corner C`` at commit e8cb753). hold, doubling and
+convert run on the extracted core with every other block as transistors
+(``signoff sim signoff/nanoamp.toml BENCH --corner C`` at commit 5860f6b). The first cut's
+figures are the README's, from the .ci/run at commit 5b97a6a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - cell_loop phase margin (deg), first cut
+     - at least 45
+     - 88.6
+     - 64.9
+     - 87.4
+     - 88.2
+     - 87.4
+   * - cell_loop phase margin (deg), resized
+     - at least 45
+     - 91.4
+     - 68.1
+     - 91.5
+     - 91.1
+     - 90.5
+   * - held_error (nA), first cut
+     - 1
+     - 0.323
+     - 0.527
+     - 0.312
+     - 0.415
+     - 0.617
+   * - held_error (nA), resized
+     - 1
+     - 0.299
+     - 0.506
+     - 0.293
+     - 0.410
+     - 0.586
+   * - doubling_error (nA), first cut
+     - 3
+     - 0.484
+     - 1.398
+     - 0.383
+     - 0.473
+     - 1.645
+   * - doubling_error (nA), resized
+     - 3
+     - 0.389
+     - 1.253
+     - 0.301
+     - 0.544
+     - 1.124
+   * - codes for 341, 3 and 509 nA, resized
+     - ideal at tt, 2 LSB elsewhere
+     - 170, 1, 254
+     - 170, 1, 254
+     - 170, 1, 253
+     - 170, 1, 254
+     - 170, 2, 254
+   * - convert wrong_decisions and cmp_unknown_edges, resized
+     - 
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The codes are those of the first cut at every corner. On the cell's schematic
+(``signoff sim signoff/nanoamp.toml hold --corner C --schematic`` at commit 620c83c) held_error
+reads 0.128, 0.230, 0.150, 0.381 and 0.325 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+
+The drawn core with the resized cells passes its own configuration
+(``signoff run signoff/nanoamp_core.toml -j 2`` at commit c3d26a0, SIGNOFF PASS): no DRC error, an
+LVS match, core_doubling on the extracted core at 0.389, 1.253, 0.301, 0.544 and 1.124 nA at tt,
+ss_cold, ff_hot, sf_cold and fs_hot, and the planted hold node fault caught. The core takes
+16,504 um2 (16,216 before) and 969 fF of wiring capacitance. The switches and the hold node
+trunk stay where they were, so the hold node's couplings are as low as before or lower
+(``signoff extract signoff/nanoamp_core.toml`` at commit 5860f6b, cell A, and B reads the same within 0.005 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling to xa_g (fF)
+     - First cut
+     - Resized
+   * - sample_a
+     - 0.314
+     - 0.314
+   * - sample_a_n
+     - 0.306
+     - 0.306
+   * - term_a
+     - 0.094
+     - 0.094
+   * - xa_x
+     - 0.345
+     - 0.292
+   * - xa_nc
+     - 0.130
+     - 0.108
+   * - xa_j
+     - 0.054
+     - 0.055
+
+The model, the sndr row and the model bench were not run on the resized cell, and neither were
+the transfer sweep, the crossings or the whole .ci/run.
