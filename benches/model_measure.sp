@@ -124,8 +124,11 @@ while k < cycles
     let comparator_ok = 0
     let released = t2
   end
+  * The reset's edges kick cmp_node by several millivolts for about 2 ns, so the zero is read
+  * just before they start.
+  let at = released - 5n
   let zeroed = missing
-  meas tran zeroed find v(cmp_node) at=$&released
+  meas tran zeroed find v(cmp_node) at=$&at
   let at = t3 - 10n
   let ending = missing
   meas tran ending find v(cmp_node) at=$&at

@@ -289,7 +289,6 @@ array set track {
 
 # Switched-current cells
 set nlvt sky130_fd_pr__nfet_01v8_lvt
-set plvt sky130_fd_pr__pfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 set cell_x(a) 0.0
@@ -391,10 +390,10 @@ set nmos_end [place_row n [expr {$cmp_x + 5.4}] [list \
     [list N1S $nfet 1 4 1 {vss n1} vbn_cmp] \
     [list N2S $nfet 1 4 1 {vss n2} vbn_cmp] \
     [list NDR $nfet 1 4 1 {vss vss} vss] \
-    [list N1 $nlvt 1 0.5 1 {n1 out1} in1] \
+    [list N1 $nfet 1 0.5 1 {n1 out1} in1] \
     [list R1N $nfet 0.42 0.15 1 {in1 out1} cmp_reset] \
     [list at [expr {$second + 2.2}]] \
-    [list N2 $nlvt 1 0.5 1 {n2 out2} in2] \
+    [list N2 $nfet 1 0.5 1 {n2 out2} in2] \
     [list R2N $nfet 0.42 0.15 1 {in2 out2} cmp_reset] \
     [list N3A $nfet 0.42 0.15 1 {vss y} out2] \
     [list N3B $nfet 0.42 0.15 1 {vss y} cmp_reset] \
@@ -405,10 +404,10 @@ set pmos_end [place_row p [expr {$cmp_x + 5.4}] [list \
     [list P1S $pfet 2 4 1 {vdd p1} vbp_cmp] \
     [list P2S $pfet 2 4 1 {vdd p2} vbp_cmp] \
     [list PDR $pfet 2 4 1 {vdd vdd} vdd] \
-    [list P1 $plvt 2 0.5 1 {p1 out1} in1] \
+    [list P1 $pfet 2 0.5 1 {p1 out1} in1] \
     [list R1P $pfet 0.42 0.15 1 {in1 out1} cmp_reset_n] \
     [list at [expr {$second + 3.3}]] \
-    [list P2 $plvt 2 0.5 1 {p2 out2} in2] \
+    [list P2 $pfet 2 0.5 1 {p2 out2} in2] \
     [list R2P $pfet 0.42 0.15 1 {in2 out2} cmp_reset_n] \
     [list P3A $pfet 1 0.15 1 {vdd y3} cmp_reset] \
     [list P3B $pfet 1 0.15 1 {y3 y} out2] \
