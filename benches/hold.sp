@@ -37,7 +37,9 @@ XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 p
 * The source moves to its own dummy load when the cell lets go, as the input does in the macro,
 * because an open 100 Meg source rails within microseconds and leaks back through the off switch.
 .subckt hold_point b edge ret ron ronb eon eonb vbp vbpc vbnc vdd current=0
-Cb b 0 0.3p
+* The bus load sits behind the route switch, as every bus does in the macro. On the terminal
+* itself it took about half of the sampling switch's channel charge away from the hold node.
+Cb i 0 0.3p
 Xr b i ron ronb vdd 0 route_switch
 Xe b edge eon eonb vdd 0 edge_tap
 Isrc 0 i dc {current}
