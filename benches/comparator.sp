@@ -6,6 +6,10 @@ comparator testbench on the converter's bus_sum
 .option num_threads=1
 * gear, because trap rings on the comparator's supply current
 .option method=gear
+* Sparse in place of KLU. With KLU at ff_hot and fs_hot, buses of identical circuits and tests
+* came apart by up to 94 mV at the clamp's sense node from the first P3 on, and the time step
+* fell to 0.3 ns there.
+.option sparse
 .param edge=2n tclk=2.5u tcycle={4*tclk}
 .param t1={tclk} t2={2*tclk} t3={3*tclk} t4={4*tclk} t5={5*tclk}
 
