@@ -462,8 +462,96 @@ Sign-off over its time
    The kick is bus_sum's own first step in P3, which the comparator takes as signal (see
    Comparator zero taken while the bus switches).
 
+Bus load on the hold bench's terminal
+   The hold bench hung its 0.3 pF bus load directly on the cell's terminal, while in the macro
+   every bus reaches a terminal through a route switch. The capacitor took about half of the
+   sampling switch's channel charge away from the hold node. At fs_hot the hold node of a cell
+   sinking 1024 nA stepped by -64 uV as its switch opened, where C's hold node stepped by
+   -137 uV sampling the same current from bus_sum in the model bench (draw 4). The load now sits
+   on the source side of the route switch, and the same hold node steps by -135 uV (scratch
+   copies of both decks, extracted core). The bench reads about twice what it did, and 1.27 nA
+   at fs_hot (see Injection at the hot corners).
+
+Comparator bench stalled under KLU
+   At ff_hot and fs_hot the comparator bench did not finish within 30 minutes. A scratch copy at
+   ff_hot stepped at about 0.33 ns from the first P3 on (2,610 time points between 7.5 and 8 us
+   against 3 in P2), and no node rang: the largest movement was a 10 uV chatter on the second
+   stage's source node. One bus alone took 769 time points to 8.2 us in 2.5 s, but two buses
+   took 5,574 in 178 s. The two buses carry the same circuit and the same first test, yet under
+   KLU their solutions came apart by 7.8 mV on bus_sum and 94 mV at the high clamp's sense node.
+   With Sparse the two stay within 1e-10 V of each other and the run takes 762 time points in
+   4.6 s. The bench now selects Sparse and finishes at ff_hot in about 90 s.
+
 Open failures
 -------------
+
+Injection at the hot corners
+   With its bus load behind the route switch, the hold bench reads 1.27 nA at fs_hot and
+   0.949 nA at ff_hot on the extracted core, and the model bench reads 1.30 nA for C sinking
+   1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
+   (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
+   sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
+   negative as the sampling switch opens, by more at higher hold node voltage, and the memory's
+   gm turns that into more held current:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Memory (uA)
+        - gm (uS)
+        - Hold node step (uV)
+        - gm times step (nA)
+        - Held error (nA)
+      * - A samples 1024 nA (three-clock input)
+        - 0.48
+        - 4.48
+        - -36
+        - 0.16
+        - 0.074
+      * - A samples 252 nA from bus_x
+        - 1.25
+        - 7.21
+        - -68
+        - 0.49
+        - 0.428
+      * - C samples 264 nA from bus_sum
+        - 1.80
+        - 8.39
+        - -88
+        - 0.74
+        - 0.817
+      * - C samples 1024 nA from bus_sum
+        - 2.56
+        - 9.19
+        - -137
+        - 1.26
+        - 1.304
+
+   The rest is small. The hold node droops by under 30 uV (0.21 nA) over every hold but the first
+   cycle's. The J source gives up 0.11 nA at most, when a terminal moves 0.36 V up to 0.975 V
+   (A and B at 1024 nA, 1.6 V, 85 C), so its headroom is not the cause. The memory side moves by
+   under 0.03 nA. Mismatch adds about 0.1 nA: without it the same rows read within 0.03 nA of
+   the figures above, and the hold bench's eight draws at fs_hot spread from 0.448 to 0.791 nA
+   around 0.617 nA before its bus load was moved.
+
+   The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
+   leaves charge behind. For a given charge the error goes as gm over the hold capacitance. A
+   scratch copy of the mended hold bench with each hold capacitor drawn 35 um square in place of
+   25 um (about 1.96 times the capacitance) reads 0.746 nA at fs_hot and 0.569 nA at ff_hot. The
+   settling time constant doubles with it, which the loop, hold and model benches then have to
+   show in a one-clock phase.
+
+Input samples one clock long in the model bench
+   The model bench gives bit 0's two sampling phases one clock each, where the sequencer gives
+   them three. A cell that sources 1024 nA runs its memory at 0.48 uA (4.5 uS at fs_hot) and is
+   still slewing at the end of the clock. In draw 4 at fs_hot, 1.93 nA still flowed from A's hold
+   node into its terminal over the last 100 ns of P1, the bench read that as part of the sample,
+   and A's held error came out at -1.352 nA (B at 1008 nA read -0.938 nA with 1.43 nA flowing). A
+   scratch copy of the deck with three-clock input phases reads +0.074 and +0.121 nA for these two
+   and +0.12 and +0.15 nA for the 768 nA pair, and every other row moves by less than 0.08 nA. The
+   worst figure of the draw is then C at 1024 nA (1.306 nA), the injection above. The phase
+   table sits in the deck generator and is not changed here.
 
 Comparator latched by its own output on the extracted core
    On the extracted core the comparator holds cmp high after its reset opens in P3, unless the

@@ -98,6 +98,43 @@ process corner.
 sample_driver, routing through switch_driver) gives held_error_na of 0.139 at tt, 0.219 at
 ss_cold, 0.170 at ff_hot, 0.385 at sf_cold and 0.331 at fs_hot, against 1 nA.
 
+Those figures are from the schematic core, with the bench's 0.3 pF bus load on the terminal
+itself. At commit 98dfc70 the load sits behind the route switch, where every bus sits in the
+macro (design notes, Bus load on the hold bench's terminal). ``signoff sim signoff/nanoamp.toml
+hold --corner C --out build/signoff/hold_bus_C`` then gives these figures on the extracted core,
+without mismatch. The before row is the .ci/run at commit 5b97a6a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - held_error_na
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - load on the terminal (5b97a6a)
+     - 0.323
+     - 0.527
+     - 0.312
+     - 0.415
+     - 0.617
+   * - load behind the route switch (98dfc70)
+     - 0.616
+     - 0.688
+     - 0.949
+     - 0.320
+     - 1.27
+   * - low edge, high edge (98dfc70)
+     - 0.616, 0.411
+     - 0.688, 0.262
+     - 0.949, 0.750
+     - 0.320, 0.253
+     - 1.27, 1.001
+
+At fs_hot the row misses its 1 nA. The worst point at every corner is the cell that sinks
+1024 nA and holds into the low edge.
+
 Routing switch
 --------------
 
@@ -375,13 +412,41 @@ and the threshold is the smallest test that is decided right along with every la
      - 1
      - 0.082
 
-At ff_hot and fs_hot the run did not finish within its 30 minutes, so they have no figures. At
-ff, 1.6 V, 85 C the bench as it was before its returns and its judging changed (commit 6a89b66)
-did not finish within 30 minutes either, and ff, 2.0 V, 85 C with res and cap high was not run. A
-scratch copy of the deck at ff, 1.6 V, 85 C took time steps of 0.1 to 0.8 ns from the first P3
-on, where the cold corners finish the whole deck in a few minutes. At ss, 2.0 V, -40 C the
-two wrong decisions are the -1 nA tests, which land at -0.67 and -0.58 nA and read 1. The cause
-is in the design notes (Comparator zero taken while the bus switches).
+At ff_hot and fs_hot that bench did not finish within its 30 minutes, because KLU let its
+identical buses drift apart from the first P3 on (design notes, Comparator bench stalled under
+KLU). From commit 781f9e0 the bench solves with Sparse, and ``signoff sim signoff/nanoamp.toml
+comparator --corner C --out build/signoff/cmp_sparse_C`` at that commit gives the figures below,
+on the same schematics. ff_hot took about 90 s. tt and ss_cold read as they did under KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_errors
+     - threshold_na
+     - supply_ua
+   * - tt
+     - 0
+     - 1
+     - 1.23
+   * - ss_cold
+     - 0
+     - 1
+     - 0.081
+   * - ff_hot
+     - 2
+     - 2
+     - 3.14
+   * - fs_hot
+     - 0
+     - 1
+     - 1.11
+
+At ff_hot the two wrong decisions are the -1 nA tests, which land at -0.59 and -0.56 nA, read 1,
+and see the bus rise by 3 mV over P3. At ss, 2.0 V, -40 C the -1 nA tests likewise land at -0.67
+and -0.58 nA and read 1. The cause is in the design notes (Comparator zero taken while the bus
+switches). The crossings at ff, 1.6 V, 85 C and ff, 2.0 V, 85 C with res and cap high were not
+rerun with Sparse.
 
 Whole converter on the extracted core
 -------------------------------------
@@ -652,6 +717,71 @@ their own, so the cells' draws differ from those above, while the reference come
 
 At fs_hot one draw still holds a cell more than 1 nA off (1.011 nA), and draw 8 at sf_cold still
 gives no figures.
+
+Held error at fs_hot under mismatch
+-----------------------------------
+
+``signoff sim signoff/nanoamp.toml model --corner fs_hot --samples 8 -j 2 --out
+build/signoff/model_fs_hot`` at commit dddd6a6 reproduces the .ci/run's held_error_worst_na for
+every draw (1.218, 1.238, 1.257, 1.375, 1.196, 1.267, 1.353 and 1.293 nA, extracted core). The
+hold bench with the same eight draws, ``signoff sim signoff/nanoamp.toml hold --corner fs_hot
+--samples 8 -j 2 --out build/signoff/hold_fs_hot_mc`` at commit dddd6a6, still had its bus load
+on the terminal and gave the following on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - held_error_na
+     - low edge
+     - high edge
+   * - none
+     - 0.617
+     - 0.617
+     - 0.348
+   * - 1
+     - 0.699
+     - 0.699
+     - 0.368
+   * - 2
+     - 0.724
+     - 0.724
+     - 0.404
+   * - 3
+     - 0.705
+     - 0.705
+     - 0.464
+   * - 4
+     - 0.448
+     - 0.448
+     - 0.355
+   * - 5
+     - 0.791
+     - 0.791
+     - 0.254
+   * - 6
+     - 0.686
+     - 0.686
+     - 0.355
+   * - 7
+     - 0.636
+     - 0.636
+     - 0.327
+   * - 8
+     - 0.528
+     - 0.528
+     - 0.366
+
+The two benches differed for two reasons, both traced on draw 4 in scratch copies of the model
+bench's deck (design notes, Injection at the hot corners and Input samples one clock long in the
+model bench). The hold bench's bus load sat on the terminal and hid about half of the switch
+charge, and the model bench samples its input cycles for one clock where the converter takes
+three. With the hold bench mended (commit 98dfc70) it reads 1.27 nA at fs_hot without mismatch,
+and the eight draws were not rerun. In the model bench's draw 4, three-clock input phases bring
+its 1024 nA and 1008 nA input rows from -1.352 and -0.938 nA to +0.074 and +0.121 nA, and the
+draw's worst row becomes C sinking 1024 nA at 1.306 nA, which is switch injection. A hold
+capacitor 35 um square brings the mended hold bench to 0.746 nA at fs_hot and 0.569 nA at ff_hot
+(scratch copy of the extracted netlist, no mismatch). The cells are not changed here.
 
 Sign-off time
 -------------
