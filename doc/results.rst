@@ -416,7 +416,7 @@ At ff_hot and fs_hot that bench did not finish within its 30 minutes, because KL
 identical buses drift apart from the first P3 on (design notes, Comparator bench stalled under
 KLU). From commit 781f9e0 the bench solves with Sparse, and ``signoff sim signoff/nanoamp.toml
 comparator --corner C --out build/signoff/cmp_sparse_C`` at that commit gives the figures below,
-on the same schematics. ff_hot took about 90 s. tt and ss_cold read as they did under KLU.
+on the same schematics. ff_hot took about 90 s. tt, ss_cold and sf_cold read as they did under KLU.
 
 .. list-table::
    :header-rows: 1
@@ -437,6 +437,10 @@ on the same schematics. ff_hot took about 90 s. tt and ss_cold read as they did 
      - 2
      - 2
      - 3.14
+   * - sf_cold
+     - 0
+     - 1
+     - 0.105
    * - fs_hot
      - 0
      - 1
