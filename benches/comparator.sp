@@ -20,7 +20,7 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VIREF_RETURN iref_return 0 0.600
 CREF iref 0 1p
-XREF iref vnref vncas ref_spare vdd 0 vdd vdd 0 vdd 0 ref_sink
+XREF iref vnref vncas ref_spare 0 vdd vdd 0 vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * cell sources return near the cells' sampling voltage
@@ -95,7 +95,7 @@ IREFB 0 irefb 512n
 RREFB irefb iref_return 10g
 CREFB irefb 0 1p
 VREF_SUM bus ref_out 0
-XREFB irefb vnrefb vncas ref_out park ref_on_on ref_on_off ref_dump_on ref_dump_off vdd 0 ref_sink
+XREFB irefb vnrefb vncas ref_out ref_on_on ref_on_off ref_dump_on ref_dump_off vdd 0 ref_sink
 
 * bus loads
 * wire estimate

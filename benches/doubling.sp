@@ -39,7 +39,7 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VREF_RETURN iref_return 0 {iref_pin_tt}
 CREF iref 0 1p
-XREF iref vnref vncas ref_out vdd 0 vdd ref_dump_on ref_dump_off vdd 0 ref_sink
+XREF iref vnref vncas ref_out 0 vdd ref_dump_on ref_dump_off vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * control sequence with real edges, through the converter's own drivers

@@ -13,7 +13,7 @@ Vrefret rret 0 0.600
 Iref rret iref 512n
 Rref iref rret 100meg
 Cref iref rret 1p
-Xsink iref vnref vncas refout vdd 0 vdd vdd 0 vdd 0 ref_sink
+Xsink iref vnref vncas refout 0 vdd vdd 0 vdd 0 ref_sink
 Xbias vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * si_cell with the memory gate on its own pin for the loop break

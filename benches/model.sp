@@ -9,7 +9,7 @@ IREF 0 iref 512n
 RREF iref iref_return 100meg
 VREF_RETURN iref_return 0 0.600
 CREF iref 0 1p
-XREF iref vnref vncas ref_out park ref_on_on ref_on_off ref_on_off ref_on_on vdd 0 ref_sink
+XREF iref vnref vncas ref_out ref_on_on ref_on_off ref_on_off ref_on_on vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
 * sampling drivers

@@ -26,9 +26,7 @@ Vdumpb dumpb 0 pwl(0 0 10u 0 {10u+edge} {vdd} {30u+gap} {vdd} {30u+gap+edge} 0)
 * bus held through an ammeter, at the low window edge to 20 us, then at the high edge
 Vout out 0 pwl(0 0.7 20u 0.7 {20u+edge} 1.15)
 
-* the converter dumps the reference into its park load
-XPARK park vbp vbpc vbnc vdd 0 park_load
-XREF iref vnref vncas out park on onb dump dumpb vdd 0 ref_sink
+XREF iref vnref vncas out on onb dump dumpb vdd 0 ref_sink
 
 .control
 save iref vncas xref.iref_x xref.out_x i(vpin) i(vout)

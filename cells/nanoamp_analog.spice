@@ -63,7 +63,7 @@ XPARK park vbp vbpc vbnc vdd vss park_load
 XCLAMP clamp_node vdd vss vbp_aux vdd vss bus_clamp
 
 * reference and bias
-XREF iref vnref vncas bus_sum park ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
+XREF iref vnref vncas bus_sum ref_on_on ref_on_off ref_dump_on ref_dump_off vdd vss ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux pd pdb vdd vss bias_gen
 
 * wire load estimates, not devices

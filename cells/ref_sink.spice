@@ -1,5 +1,5 @@
 * ref_sink: cascoded 1:1 mirror of the master current, steered to the bus or a dump
-.subckt ref_sink iref vnref vncas out park on onb dump dumpb vdd vss
+.subckt ref_sink iref vnref vncas out on onb dump dumpb vdd vss
 
 * mirror units, 128 nA each, 100 um2 of gate each for matching
 * The models stop at l=20, so each w=4 l=25 unit is two l=12.5 halves in series.
@@ -35,15 +35,12 @@ XAC4 iref vncas iref_x vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 RSTRAP iref vnref sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * steering
-* The reference dumps into the park node, where bus_sum itself waits before every compare, so
-* the steering node sits at the bus's own voltage in both states and gives the bus no charge
-* when the reference joins it. Dumped to vdd it stood about 0.5 V higher and the bus took its
-* charge as signal in the first 50 ns of P3.
-* NMOS-only switches keep each off switch's gate far below both terminals, where a PMOS would
-* leak nanoamps at ff_hot. dumpb is not needed, and a dummy driven by onb cancels the injection
-* of the bus switch.
+* NMOS-only switches act as a second cascode, so the drain sits near vdd minus one Vgs in
+* either state. That keeps the switch-over charge small and leaves each off switch with its
+* gate far below both terminals, where a PMOS to vdd would leak nanoamps at ff_hot.
+* dumpb is not needed, and a dummy driven by onb cancels the injection of the bus switch.
 XON out on drain vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XOND out onb out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDUMP park dump drain vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDUMP vdd dump drain vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends ref_sink

@@ -326,6 +326,43 @@ Comparator bench tests off their aim
    the -1 nA tests land at -0.67 and -0.58 nA and still read 1, which is the comparator's own
    error (see Comparator zero taken while the bus switches).
 
+Comparator zero taken while the bus switches
+   The comparator's reset opens on the same driver edge that takes bus_sum off the park node and
+   connects A, B and the reference, so the comparator takes its zero while the bus is still
+   switching. In the comparator bench at ss, 2.0 V, -40 C every bus whose test was within 8 nA of
+   zero rose 7.7 to 8.3 mV in the first 50 ns of P3, and cmp went high there in every decision.
+   The reference's steering node falls from its dump level to the bus level and gives its charge
+   to the bus (the reference sank 467 nA 50 ns into P3), and the reference then overshot to
+   515 nA and settled to 511.6 nA only by the end of P3. in1 followed about half of the first
+   step, and the rest of P3 was judged from there. How large the step is depends on where the
+   terminals and the reference sat before, which fits the history that the decisions followed at
+   ss_cold.
+
+   A scratch copy of that bench whose reset opened 1 us into P3 (an ideal source, a diagnostic
+   only) decided the tests near zero by the sign of their net current, but it read 1 for every
+   test of -254 nA. There the bus had fallen 95 mV below its parked level without the low clamp
+   taking any current, and the clamp caught it only after the reset had opened, lifting it by
+   19 mV. Its reset switches also gave in1 a -1.1 mV step, about 1 nA at the bus over the 1.5 us
+   that were left. A later zero therefore has to come before the bus can reach the clamp, and
+   needs a reset with less injection.
+
+   The comparator's reset now goes through its own driver (reset_driver), four slow stages where
+   the routing drivers have two, so it opens one routing delay after the routing edges of P3
+   (32 ns after the clock edge at tt and 61 ns at ss_cold, against 13 and 25 ns for the routing)
+   and closes after cmp_in has opened in P4. The comparator bench, with its buses solved by
+   Sparse, then makes no wrong decision at the five corners and at ss, 2.0 V, -40 C, and gives a
+   threshold of 1 nA at each (schematic).
+
+   We also tried a reference that dumps into the park node instead of vdd, so that its steering
+   node would sit at the bus's parked voltage in both states. Its steering node then moved by only
+   5 mV at the start of P3, and the reference sank 482 nA 30 ns into P3 and 514 nA at 50 ns
+   (scratch copy of the model bench, ss_cold, core schematic). But the park node steps by about
+   17 mV each time 512 nA leaves it, and with that dump the comparator bench made 2 wrong
+   decisions at ss_cold and at sf_cold (threshold 2 nA), where the vdd dump with the same reset
+   driver made none. The reference dumps to vdd as before. The comparator's threshold on the
+   extracted core is still over 1 nA at some corners and draws (see Comparator threshold on the
+   extracted core).
+
 Whole converter
 ---------------
 
@@ -857,22 +894,3 @@ Comparator history at ss_cold
    eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (model bench on the
    core's schematic, commit a06f533).
 
-Comparator zero taken while the bus switches
-   The comparator's reset opens on the same driver edge that takes bus_sum off the park node and
-   connects A, B and the reference, so the comparator takes its zero while the bus is still
-   switching. In the comparator bench at ss, 2.0 V, -40 C every bus whose test was within 8 nA of
-   zero rose 7.7 to 8.3 mV in the first 50 ns of P3, and cmp went high there in every decision.
-   The reference's steering node falls from its dump level to the bus level and gives its charge
-   to the bus (the reference sank 467 nA 50 ns into P3), and the reference then overshot to
-   515 nA and settled to 511.6 nA only by the end of P3. in1 followed about half of the first
-   step, and the rest of P3 was judged from there. How large the step is depends on where the
-   terminals and the reference sat before, which fits the history that the decisions followed at
-   ss_cold.
-
-   A scratch copy of that bench whose reset opened 1 us into P3 (an ideal source, a diagnostic
-   only) decided the tests near zero by the sign of their net current, but it read 1 for every
-   test of -254 nA. There the bus had fallen 95 mV below its parked level without the low clamp
-   taking any current, and the clamp caught it only after the reset had opened, lifting it by
-   19 mV. Its reset switches also gave in1 a -1.1 mV step, about 1 nA at the bus over the 1.5 us
-   that were left. A later zero therefore has to come before the bus can reach the clamp, and
-   needs a reset with less injection. The comparator still opens with P3.
