@@ -710,6 +710,25 @@ Phase controls copied from the sequencer
    all 22 compared controls, and the planted swap of a_x and b_x in a residue bit's P2 was
    caught (`python3 tests/sequence_test.py`, RTL in Icarus).
 
+Comparator zero read during the reset's kick
+   Once the reset opened after the routing edges, the bench still read each test's swing from
+   the parked bus in P2, so the switch-over step of -1.6 to -4 mV before the zero counted as
+   signal. It now reads the swing from cmp_node just before the reset's edges. Reading it at the
+   edge itself was worse: on the extracted core the edges kick cmp_node by up to 8 mV for about
+   2 ns (tt), and the first version of this change read the zero inside that kick.
+
+Thresholds from the swing against a direct search
+   The bench infers each threshold from the test's swing, a fitted slope and a trip read where
+   cmp turns late. A scratch copy of its deck with an ideal current source on bus_sum in each
+   test's P3 (a diagnostic only) searched the threshold directly: it set the total net current of
+   all four tests to -1, 0, +1 and +2 nA in four runs, read the decisions and the net currents
+   that the meters saw. With lvt inverter pairs on the core's schematic the thresholds lay
+   between +0.5 and +1.6 nA (00), +0.8 and +1.8 (01), +0.5 and +1.4 (10) and -0.1 and +0.9 nA
+   (11) at tt, within 0.1 nA of that at ss_cold, and between +0.4 and +1.5 nA at ff_hot (history
+   10). The bench itself gave -0.52, -1.25, -1.03 and -1.36 nA at tt, with its trip taken from a
+   turn that was the recovery from the reset's kick, and 1.05 to 1.40 nA at ss_cold. So its
+   figures can be off by about 2 nA where a kick or a slow turn sets its trip.
+
 Benches
 -------
 
@@ -894,3 +913,37 @@ Comparator history at ss_cold
    eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (model bench on the
    core's schematic, commit a06f533).
 
+Comparator threshold on the extracted core
+   The delayed reset leaves the comparator bench (schematic) at 0 wrong decisions and a 1 nA
+   threshold at every corner, and convert counts no wrong decision, but the model bench on the
+   extracted core still gives no threshold on some runs and more than 1 nA on others. Without
+   mismatch it gives 0.16 nA at tt, 0.23 nA at ff_hot and 0.63 nA at fs_hot, and no threshold at
+   ss_cold and sf_cold, where its check finds cmp's turns inconsistent with the swing (extracted
+   core, scratch tree of commit 7e1572b). Two causes were shown. At the start of P3 the bus dips
+   by about 3.3 mV and keeps 1.6 mV of it, and the first stage in reset recovers from that slowly,
+   because its current-starved stack carries under 0.1 uA at 1.6 V and -40 C. At tt on the
+   schematic in1 still sat 1.4 mV below its reset level when the reset opened at 32 ns, and
+   0.76 mV below it with the reset opened at 123 ns. The reset's own charge then moves in1 by
+   about -0.4 mV, and the reset's edges kick cmp, which sets some of the bench's late turns (see
+   Thresholds from the swing against a direct search).
+
+   Attempts, each on the model bench without mismatch at tt, ss_cold and ff_hot unless said:
+
+   - The reset opened one routing delay after the routing edges (kept). Taken with the park-node
+     dump below, 33 of the sign-off's 41 runs gave a threshold, from 0.29 to 6.3 nA, against 28
+     of 41 and up to 6.12 nA before.
+   - The reference dumped into the park node (reverted, see Comparator zero taken while the bus
+     switches).
+   - lvt inverter pairs in both stages. On the schematic the check passed at four corners, with
+     0.37 to 1.40 nA, and failed at ff_hot, and the drawn core passed DRC and LVS. On the
+     extracted core tt and ff_hot then failed the check, ss_cold gave 2.9 nA, and only two of the
+     nine runs at tt gave a threshold. lvt in the NMOS or the PMOS alone left ss_cold or ff_hot failing (reverted).
+   - Scratch copies of the extracted netlist with the second stage and the output gates released
+     by a second reset_driver after the first stage, with the first stage's NMOS source at l=1,
+     with 0.5 pF on each of vbp_cmp and vbn_cmp, and with in1's couplings to out2, n2, p2, y and
+     cmp moved to ground. None passed the check at all three corners. The shortened source made
+     the first stage's output drift with stage 2's switching, through the shared vbp_cmp line.
+
+   The fix that these point to is a first stage whose zero settles within a few tens of
+   nanoseconds at 1.6 V and -40 C without a change of its operating point between reset and
+   compare, and a bus step at the start of P3 under 0.5 mV. Neither is built.
