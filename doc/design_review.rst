@@ -248,3 +248,71 @@ the benches named now cover them.
 
 The review did not run an out-of-range residue, a second frame, power-down in mid-frame, a supply
 ramp or the extracted core.
+
+Review of the second landing
+----------------------------
+
+The second landing, with the core drawn and extracted and the five corners met, was read again
+with one whole ``.ci/run`` on a clean clone and conversions of inputs that no bench had converted.
+The table keeps each case as it was found, the repair, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - S1
+     - Extracted core, tt: a bit-1 bus current of -2.99 nA after a 0 decision was decided 1. The
+       comparator's reset opened on the edge that switches bus_sum, so its zero was taken while
+       the bus moved. The model bench gave no threshold on 13 of 41 runs and up to 6.12 nA where
+       it did.
+     - high
+     - The reset goes through its own driver and opens one routing delay after the routing
+       edges of P3. A reference dumped into the park node was tried and reverted. The comparator
+       bench makes no wrong decision at the five corners. The model bench's thresholds on the
+       extracted core are still over 1 nA on some runs, with the attempts in the design notes
+       (Comparator threshold on the extracted core), and stay on the pending list.
+     - model bench (threshold_worst_na); convert (wrong_decisions); ``make transfer`` with its
+       deck of decisions within 3 nA of zero; comparator bench
+   * - S2
+     - The reference sinks 505.3 to 518.2 nA over the eight draws, a gain error of up to 1.3%.
+     - medium
+     - No circuit change. The model takes each draw's reference, and the datasheet will state the
+       untrimmed gain error.
+     - model bench (reference_na)
+   * - S3
+     - The model bench read 1.196 to 1.375 nA of held error at fs_hot on every draw.
+     - medium
+     - Traced to three causes. The model bench sampled the input for one clock where the
+       sequencer gives three. The hold bench hung its bus load on the terminal, which halved the
+       injection it saw, and with the load behind the route switch it reads 1.27 nA at fs_hot.
+       The rest is the sampling switch's injection at the hot corners, which grows with the hold
+       node's voltage.
+     - hold (held_error); model bench (held_error_worst_na); the hold bench with eight draws at
+       fs_hot, recorded in the results
+   * - S4
+     - The model bench's deck kept its own copy of the sequencer's controls.
+     - medium
+     - A test runs the sequencer in Icarus and compares its outputs with the deck's controls in
+       every phase of the input bit and a residue bit, for both decisions and in the wake state.
+       A planted patch that swaps two controls in one phase must be caught.
+     - tests/sequence_test.py, run by tests/run before the sign-off
+   * - S5
+     - The comparator bench did not finish at ff_hot and fs_hot.
+     - low
+     - KLU let the bench's identical buses drift apart and the time step collapsed. The bench
+       solves with Sparse and finishes at ff_hot in about 90 s. It is kept.
+     - comparator bench (outside the sign-off), results
+   * - S6
+     - One cell took 0.94 nA rms a sample at tt and 1.00 nA at sf_cold, and a driving cell adds
+       as much again, which puts the -0.2 dBFS sine near 42 dB against the 44 dB row.
+     - high
+     - ``make noise`` prints the sampled and the handed-on noise at the five corners. A smaller
+       memory cascode and booster and a 26 um hold capacitor bring the estimate to 43.1 dB at
+       sf_cold, the worst corner. A larger capacitor leaves too much of each step unsettled in
+       one clock, so 45 dB is out of reach for the cell alone (design notes, Cell noise).
+     - make noise; the model's sndr row once the model exists
