@@ -45,6 +45,24 @@ def controls(kind, phase, decision):
     return on
 
 
+def length(kind, phase):
+    """Clocks in one phase. Bit 0 samples the input for three clocks in P1 and in P2."""
+    return 3 if kind == "input" and phase in (1, 2) else 1
+
+
+def phase_ends(sequence):
+    """End time of each phase (1 to 4) of every cycle."""
+    ends = []
+    clock = 0
+    for kind, _, _, _, _ in sequence:
+        cycle = []
+        for phase in (1, 2, 3, 4):
+            clock += length(kind, phase)
+            cycle.append(START + clock * CLOCK)
+        ends.append(cycle)
+    return ends
+
+
 def nominal(sequence):
     """Currents each cycle should carry: out of A and B, into C, and the net into bus_sum in P3."""
     rows = []
@@ -68,10 +86,11 @@ def nominal(sequence):
 
 
 def states(sequence):
+    """Controls of each clock, the wake clock first."""
     out = [WAKE]
     for kind, _, _, decision, _ in sequence:
         for phase in (1, 2, 3, 4):
-            out.append(controls(kind, phase, decision))
+            out += [controls(kind, phase, decision)] * length(kind, phase)
 
     # each shared driver needs the exact complement of its partner in every state
     for state in out:
@@ -96,24 +115,26 @@ def pwl(levels):
     return " ".join(f"{t:.6g} {'{vdd}' if level else '0'}" for t, level in points)
 
 
-def input_source(rows, cell):
+def input_source(rows, ends, cell):
     """A's or B's bench current, which steps 100 ns after that cell's sampling phase ends."""
     inputs = [(k, r[cell]) for k, r in enumerate(rows) if r["kind"] == "input"]
     value = inputs[0][1] if inputs else 0.0
     phase = 1 if cell == "a" else 2
     points = [(0.0, value)]
     for (k, _), (_, target) in zip(inputs, inputs[1:]):
-        t = START + (4 * k + phase) * CLOCK + 100e-9
+        t = ends[k][phase - 1] + 100e-9
         if target != value:
             points += [(t, value), (t + 10e-9, target)]
             value = target
     return " ".join(f"{t:.6g} {i:.6g}n" for t, i in points)
 
 
-def control(rows, table, root):
+def control(rows, ends, table, root):
     """Control section: the sequence as vectors, then the measures."""
-    lines = [".control", f"let cycles = {len(rows)}", f"let start = {START:.6g}", f"let clock = {CLOCK:.6g}",
-             f'set tabledir = "{table}"']
+    lines = [".control", f"let cycles = {len(rows)}", f'set tabledir = "{table}"']
+    for phase in (1, 2, 3, 4):
+        values = " ".join(f"{cycle[phase - 1]:.9g}" for cycle in ends)
+        lines.append(f"compose p{phase}_end values {values}")
     for key in ("a", "b", "net", "c"):
         values = " ".join(f"({r[key]:.6g})" for r in rows)
         lines.append(f"compose nominal_{key} values {values}")
@@ -128,6 +149,7 @@ def control(rows, table, root):
 
 def deck(sequence, header, netlist, root, table):
     rows = nominal(sequence)
+    ends = phase_ends(sequence)
     levels = states(sequence)
     lines = ["model: cell held errors, comparator thresholds and reference current for the real-number model",
              f".include {header}", f".include {netlist}"]
@@ -141,14 +163,14 @@ def deck(sequence, header, netlist, root, table):
     for name in DRIVEN:
         lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
     lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
-    lines.append(f"IIN_A iin_a 0 pwl({input_source(rows, 'a')})")
-    lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, 'b')})")
-    stop = START + 4 * len(rows) * CLOCK
+    lines.append(f"IIN_A iin_a 0 pwl({input_source(rows, ends, 'a')})")
+    lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, ends, 'b')})")
+    stop = ends[-1][3]
     lines.append(f".tran 50n {stop:.6g}")
     lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(cmp_node) v(cmp_reset_on) v(vdd)")
 
     lines.append("")
-    lines += control(rows, table, root)
+    lines += control(rows, ends, table, root)
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"

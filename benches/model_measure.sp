@@ -26,10 +26,10 @@ let reference = vector(cycles)
 * switch of the phase has been still for 2.4 us.
 let k = 0
 while k < cycles
-  let t1 = start + (4*k + 1)*clock
-  let t2 = t1 + clock
-  let t3 = t2 + clock
-  let t4 = t3 + clock
+  let t1 = p1_end[k]
+  let t2 = p2_end[k]
+  let t3 = p3_end[k]
+  let t4 = p4_end[k]
 
   let from = t1 - 110n
   let to = t1 - 10n
@@ -67,13 +67,13 @@ while k < cycles
   let c_to_b[k] = 0
   if k < cycles - 1
     if residue[k + 1] > 0
-      let from = t4 + clock - 110n
-      let to = t4 + clock - 10n
+      let from = p1_end[k + 1] - 110n
+      let to = p1_end[k + 1] - 10n
       let value = missing
       meas tran value avg i(vm_c) from=$&from to=$&to
       let c_to_a[k] = value
-      let from = t4 + 2*clock - 110n
-      let to = t4 + 2*clock - 10n
+      let from = p2_end[k + 1] - 110n
+      let to = p2_end[k + 1] - 10n
       let value = missing
       meas tran value avg i(vm_c) from=$&from to=$&to
       let c_to_b[k] = value
@@ -221,25 +221,27 @@ while k < cycles
   let sampled = a_sample[k]*1e9
   let held = a_held[k]*1e9
   let error = held - sampled
+  let hold = (p4_end[k] - p1_end[k])*1e6
   if abs(error) > worst_error
     let worst_error = abs(error)
   end
   if residue[k] > 0
-    echo "A,bus_x,,7.5,$&nominal,$&sampled,$&held,$&error" >> $cells
+    echo "A,bus_x,,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
   else
-    echo "A,iin,,7.5,$&nominal,$&sampled,$&held,$&error" >> $cells
+    echo "A,iin,,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
   end
   let nominal = nominal_b[k]
   let sampled = b_sample[k]*1e9
   let held = b_held[k]*1e9
   let error = held - sampled
+  let hold = (p4_end[k] - p2_end[k])*1e6
   if abs(error) > worst_error
     let worst_error = abs(error)
   end
   if residue[k] > 0
-    echo "B,bus_x,,5,$&nominal,$&sampled,$&held,$&error" >> $cells
+    echo "B,bus_x,,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
   else
-    echo "B,iin,,5,$&nominal,$&sampled,$&held,$&error" >> $cells
+    echo "B,iin,,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
   end
   if k < cycles - 1
     if residue[k + 1] > 0
@@ -255,16 +257,18 @@ while k < cycles
       end
       let held = c_to_a[k]*1e9
       let error = held - sampled
+      let hold = (p1_end[k + 1] - p4_end[k])*1e6
       if abs(error) > worst_error
         let worst_error = abs(error)
       end
-      echo "C,bus_sum,$previous,2.5,$&nominal,$&sampled,$&held,$&error" >> $cells
+      echo "C,bus_sum,$previous,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
       let held = c_to_b[k]*1e9
       let error = held - sampled
+      let hold = (p2_end[k + 1] - p4_end[k])*1e6
       if abs(error) > worst_error
         let worst_error = abs(error)
       end
-      echo "C,bus_sum,$previous,5,$&nominal,$&sampled,$&held,$&error" >> $cells
+      echo "C,bus_sum,$previous,$&hold,$&nominal,$&sampled,$&held,$&error" >> $cells
     end
   end
   let k = k + 1

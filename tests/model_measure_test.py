@@ -18,13 +18,27 @@ SLOPE = 2.5e-3 / 1e-9
 TRIP = 2.0e-3
 TEST_NET = 10.0
 
+# Clocks a phase as the sequencer runs them, typed in here and not taken from the deck, so that
+# the deck's phase ends are checked too. A cell sampling for three clocks has not settled by the
+# end of the first two, which the waveforms below show as an offset in those clocks.
+LENGTHS = {"input": (3, 3, 1, 1), "residue": (1, 1, 1, 1)}
+UNSETTLED = 7.0
 
-def phase_start(k, phase):
-    return START + (4 * k + phase - 1) * CLOCK
+
+def layout(rows):
+    """Clocks of each (cycle, phase), counting the wake clock as 0."""
+    clocks = {}
+    n = 1
+    for k, row in enumerate(rows):
+        for phase in (1, 2, 3, 4):
+            count = LENGTHS[row["kind"]][phase - 1]
+            clocks[(k, phase)] = list(range(n, n + count))
+            n += count
+    return clocks, n
 
 
 def steps(values):
-    """PWL through one value a phase (index 0 is the wake clock), 2 ns edges."""
+    """PWL through one value a clock (index 0 is the wake clock), 2 ns edges."""
     points = [(0.0, values[0])]
     for n in range(1, len(values)):
         t = START + (n - 1) * CLOCK
@@ -40,36 +54,43 @@ def build(errors, offsets, references, undecided=None, inverted=False, early=Fal
     """Deck and expected figures. errors: (cell, cycle) -> nA; offsets: bus offset per test in nA."""
     rows = model_deck.nominal(model_deck.SEQUENCE)
     count = len(rows)
-    phases = 4 * count + 1
-    current = {name: [0.0] * phases for name in ("a", "b", "c", "ref", "clamp")}
+    clocks, total = layout(rows)
+    current = {name: [0.0] * total for name in ("a", "b", "c", "ref", "clamp")}
+
+    def put(name, k, phase, value, early=None):
+        for n in clocks[(k, phase)]:
+            current[name][n] = value
+        if early is not None:
+            for n in clocks[(k, phase)][:-1]:
+                current[name][n] = early
+
     tests = [k for k, r in enumerate(rows) if r["test"]]
     nets = {}
     for k, row in enumerate(rows):
-        p1, p2, p3, p4 = (4 * k + p for p in (1, 2, 3, 4))
         net = row["test"] * TEST_NET if row["test"] else row["net"]
         nets[k] = net
-        current["a"][p1] = row["a"]
-        current["a"][p2] = row["a"] + 50.0
-        current["a"][p3] = (512 + net) / 2
-        current["a"][p4] = row["a"] + errors.get(("A", k), 0.0)
-        current["b"][p2] = row["b"]
-        current["b"][p3] = (512 + net) / 2
-        current["b"][p4] = row["b"] + errors.get(("B", k), 0.0)
-        current["c"][p4] = -row["c"]
+        put("a", k, 1, row["a"], row["a"] + UNSETTLED)
+        put("a", k, 2, row["a"] + 50.0)
+        put("a", k, 3, (512 + net) / 2)
+        put("a", k, 4, row["a"] + errors.get(("A", k), 0.0))
+        put("b", k, 2, row["b"], row["b"] - UNSETTLED)
+        put("b", k, 3, (512 + net) / 2)
+        put("b", k, 4, row["b"] + errors.get(("B", k), 0.0))
+        put("c", k, 4, -row["c"])
         if k + 1 < count:
-            current["c"][p4 + 1] = -row["c"] + errors.get(("C_to_a", k), 0.0)
-            current["c"][p4 + 2] = -row["c"] + errors.get(("C_to_b", k), 0.0)
-        current["ref"][p3] = 512.0
-        current["ref"][p4] = references.get(k, 0.0)
+            put("c", k + 1, 1, -row["c"] + errors.get(("C_to_a", k), 0.0))
+            put("c", k + 1, 2, -row["c"] + errors.get(("C_to_b", k), 0.0))
+        put("ref", k, 3, 512.0)
+        put("ref", k, 4, references.get(k, 0.0))
         if not row["test"]:
-            current["clamp"][p3] = 300.0 if row["net"] > 0 else -300.0
+            put("clamp", k, 3, 300.0 if row["net"] > 0 else -300.0)
 
     # bus, reset and decision in every P3
     bus = [(0.0, PARKED)]
     cmp = [(0.0, 0.0)]
     reset = [(0.0, VDD)]
     for k, row in enumerate(rows):
-        t2 = phase_start(k, 3)
+        t2 = START + (clocks[(k, 3)][0] - 1) * CLOCK
         t3 = t2 + CLOCK
         release = t2 + 15e-9
         reset += [(release, VDD), (release + 2e-9, 0.0), (t3, 0.0), (t3 + 2e-9, VDD)]
@@ -95,7 +116,7 @@ def build(errors, offsets, references, undecided=None, inverted=False, early=Fal
                 rise = release + 25e-9
             cmp += [(rise, 0.0), (rise + 2e-9, VDD), (t3, VDD), (t3 + 2e-9, 0.0)]
 
-    stop = START + 4 * count * CLOCK
+    stop = START + (total - 1) * CLOCK
     lines = ["measures on ideal waveforms", "Vdd vdd 0 1.8"]
     for name in ("a", "b", "c", "ref", "clamp"):
         lines.append(f"VM_{name.upper()} node_{name} 0 0")
@@ -112,7 +133,8 @@ def run(name, errors, offsets, references, **faults):
     folder = os.path.join(WORK, name)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-    lines += model_deck.control(rows, folder, ROOT) + [".endc", ".end"]
+    ends = model_deck.phase_ends(model_deck.SEQUENCE)
+    lines += model_deck.control(rows, ends, folder, ROOT) + [".endc", ".end"]
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -164,6 +186,12 @@ def good_case(case, errors, offsets, worst_error, worst_threshold, early=False, 
         k = order[cell]
         order[cell] += 1
         picked[(cell, k)] = row
+
+    # hold from the end of each cell's sample to the end of P4
+    for (cell, k), row in picked.items():
+        lengths = LENGTHS[rows[k]["kind"]]
+        hold = sum(lengths[1 if cell == "A" else 2:]) * CLOCK * 1e6
+        expect(case, f"{cell} hold in cycle {k}", float(row["hold_us"]), hold)
     for (cell, k), error in errors.items():
         if cell in ("A", "B"):
             row = picked[(cell, k)]
@@ -180,6 +208,8 @@ def good_case(case, errors, offsets, worst_error, worst_threshold, early=False, 
         expect(case, f"C sample in cycle {k}", float(to_a["sampled_na"]), -rows[k]["c"])
         expect(case, f"C into A in cycle {k}", float(to_a["error_na"]), errors.get(("C_to_a", k), 0.0))
         expect(case, f"C into B in cycle {k}", float(to_b["error_na"]), errors.get(("C_to_b", k), 0.0))
+        expect(case, f"C hold into A in cycle {k}", float(to_a["hold_us"]), CLOCK * 1e6)
+        expect(case, f"C hold into B in cycle {k}", float(to_b["hold_us"]), 2 * CLOCK * 1e6)
         want = "high_clamp" if rows[k]["net"] > 0 else "low_clamp"
         if rows[k]["test"]:
             want = "none"

@@ -12,10 +12,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "nanoamp_seq.sv")
 DECK = os.path.join(ROOT, "benches", "model_deck.py")
 WORK = os.path.join(ROOT, "build", "tests", "sequence")
-PLANTED = os.path.join(ROOT, "tests", "cases", "model_deck_swap.patch")
+PLANTED = [os.path.join(ROOT, "tests", "cases", name)
+           for name in ("model_deck_swap.patch", "model_deck_short_input.patch")]
 
 # Clocks of each (bit, phase) in a frame, from the phase table of the architecture. Bit 0's
-# sampling phases take three clocks each, and every clock of a phase must carry the same controls.
+# sampling phases take three clocks each. The deck's own clocks are compared one by one, so a deck
+# whose phases run longer or shorter than these is caught as well.
 LAYOUT = {(0, 1): [0, 1, 2], (0, 2): [3, 4, 5], (0, 3): [6], (0, 4): [7]}
 for bit in range(1, 8):
     for phase in range(1, 5):
@@ -140,20 +142,26 @@ def differences(recorded, first_frame, names, module, compared):
         if (name in wake) != (name in module.WAKE):
             found.append(f"wake: {name} is {int(name in wake)} in the RTL, {int(name in module.WAKE)} in the deck")
 
+    # every clock of a frame, as the deck lays the frame out from its phase table and lengths
     for frame, pattern in enumerate(PATTERNS):
         start = first_frame + frame * FRAME
+        sequence = [("input" if bit == 0 else "residue", 0, 0, pattern[bit], "frame") for bit in range(8)]
+        try:
+            deck = module.states(sequence)[1:]
+        except AssertionError:
+            found.append(f"frame {frame + 1}: the deck's states() failed its own asserts")
+            continue
+        if len(deck) != FRAME:
+            found.append(f"frame {frame + 1}: the deck runs {len(deck)} clocks, the sequencer {FRAME}")
         for (bit, phase), clocks in LAYOUT.items():
-            values = {recorded[start + clock][0] for clock in clocks}
-            if len(values) != 1:
-                found.append(f"frame {frame + 1} bit {bit} P{phase}: ctl differs between its clocks")
-                continue
-            rtl = high(values.pop())
-            kind = "input" if bit == 0 else "residue"
-            deck = module.controls(kind, phase, pattern[bit])
-            for name in sorted(compared):
-                if (name in rtl) != (name in deck):
-                    found.append(f"bit {bit} P{phase} decision {pattern[bit]}: {name} is "
-                                 f"{int(name in rtl)} in the RTL, {int(name in deck)} in the deck")
+            for clock in clocks:
+                if clock >= len(deck):
+                    continue
+                rtl = high(recorded[start + clock][0])
+                for name in sorted(compared):
+                    if (name in rtl) != (name in deck[clock]):
+                        found.append(f"bit {bit} P{phase} clock {clock} decision {pattern[bit]}: {name} is "
+                                     f"{int(name in rtl)} in the RTL, {int(name in deck[clock])} in the deck")
     return found
 
 
@@ -182,26 +190,29 @@ def main():
             print("pass model_deck.py against the RTL")
             passed += 1
 
-        # the planted swap, on a copy of the deck, must be caught
-        with tempfile.TemporaryDirectory() as folder:
-            os.makedirs(os.path.join(folder, "benches"))
-            shutil.copy(DECK, os.path.join(folder, "benches"))
-            applied = subprocess.run(["git", "apply", PLANTED], cwd=folder, capture_output=True, text=True)
-            if applied.returncode != 0:
-                raise Broken(f"the planted patch did not apply: {applied.stderr.strip()}")
-            planted, _ = check(os.path.join(folder, "benches", "model_deck.py"), recorded, first_frame, names)
-        caught = [line for line in planted if line not in found]
-        if caught:
-            print(f"pass planted swap caught: {caught[0]}")
-            passed += 1
-        else:
-            print("FAIL planted swap not caught")
-            failed += 1
+        # each planted bug, on a copy of the deck, must be caught
+        for patch in PLANTED:
+            label = os.path.basename(patch)
+            with tempfile.TemporaryDirectory() as folder:
+                os.makedirs(os.path.join(folder, "benches"))
+                shutil.copy(DECK, os.path.join(folder, "benches"))
+                applied = subprocess.run(["git", "apply", patch], cwd=folder, capture_output=True, text=True)
+                if applied.returncode != 0:
+                    raise Broken(f"{label} did not apply: {applied.stderr.strip()}")
+                planted, _ = check(os.path.join(folder, "benches", "model_deck.py"), recorded, first_frame,
+                                   names)
+            caught = [line for line in planted if line not in found]
+            if caught:
+                print(f"pass {label} caught: {caught[0]}")
+                passed += 1
+            else:
+                print(f"FAIL {label} not caught")
+                failed += 1
     except Broken as error:
         print(f"FAIL {error}")
         failed += 1
     print(f"{passed} passed, {failed} failed")
-    return 1 if failed or passed != 2 else 0
+    return 1 if failed or passed != 1 + len(PLANTED) else 0
 
 
 if __name__ == "__main__":
