@@ -673,6 +673,72 @@ Phase controls copied from the sequencer
    all 22 compared controls, and the planted swap of a_x and b_x in a residue bit's P2 was
    caught (`python3 tests/sequence_test.py`, RTL in Icarus).
 
+   The test compared one clock of each phase, so it could not see that the deck's input phases
+   were one clock long (see Input samples one clock long in the model bench). It now builds
+   both frames from the deck's own states(), which repeats each phase for its length, and
+   compares every clock with the RTL.
+
+Input samples one clock long in the model bench
+   The model bench gave bit 0's two sampling phases one clock each, where the sequencer gives
+   them three. A cell that sources 1024 nA runs its memory at 0.48 uA (4.5 uS at fs_hot) and is
+   still slewing at the end of one clock. In draw 4 at fs_hot, 1.93 nA still flowed from A's hold
+   node into its terminal over the last 100 ns of P1, the bench read that as part of the sample,
+   and A's held error came out at -1.352 nA (B at 1008 nA read -0.938 nA with 1.43 nA flowing). A
+   scratch copy of the deck with three-clock input phases read +0.074 and +0.121 nA for these two.
+
+   The deck now takes each phase's length from its kind and number, as rtl/nanoamp_seq.sv does,
+   so bit 0's P1 and P2 last three clocks and every other phase one. The controls, the input
+   sources' steps, every averaging window, the reset release search, the reference window and C's
+   reads in the next bit all follow each cycle's own phase ends. The run grows from 122.5 to
+   182.5 us. tests/sequence_test.py now compares the deck with the sequencer clock by clock, and a
+   planted deck with one-clock input phases is caught there. The measures' known-answer test
+   drives an offset in the first two clocks of every three-clock sample, so a window that ends a
+   clock early fails it.
+
+   Without mismatch the input rows near full scale are now small, and the worst row at both
+   corners is C sinking 1024 nA, which is the injection under Injection at the hot corners. Before
+   is the one-clock deck at commit dda8242 and after is commit 61704a5, both from
+   ``signoff sim signoff/nanoamp.toml model --corner C --samples 0`` on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt before
+        - tt after
+        - fs_hot before
+        - fs_hot after
+      * - A sources 1024 nA from iin (nA)
+        - -0.914
+        - 0.047
+        - -1.547
+        - 0.048
+      * - B sources 1008 nA from iin (nA)
+        - -0.835
+        - 0.096
+        - -1.476
+        - 0.074
+      * - A and B source 768 nA from iin (nA)
+        - -0.237, -0.212
+        - 0.037, 0.081
+        - -0.546, -0.532
+        - 0.073, 0.094
+      * - C sinks 1024 nA, into A (nA)
+        - 0.605
+        - 0.610
+        - 1.098
+        - 1.094
+      * - held_error_worst_na
+        - 0.914
+        - 0.610
+        - 1.547
+        - 1.103
+
+   Every other row moved by less than 0.13 nA. With the eight mismatch draws at fs_hot the worst
+   held error fell from 1.362 to 2.459 nA to 1.028 to 1.248 nA, every draw now worst at C sinking
+   1024 nA, so the held error at fs_hot stays over 1 nA (see Results). Draw 6 then failed the
+   comparator check, which is listed under Open failures.
+
 Benches
 -------
 
@@ -786,17 +852,6 @@ Injection at the hot corners
    settling time constant doubles with it, which the loop, hold and model benches then have to
    show in a one-clock phase.
 
-Input samples one clock long in the model bench
-   The model bench gives bit 0's two sampling phases one clock each, where the sequencer gives
-   them three. A cell that sources 1024 nA runs its memory at 0.48 uA (4.5 uS at fs_hot) and is
-   still slewing at the end of the clock. In draw 4 at fs_hot, 1.93 nA still flowed from A's hold
-   node into its terminal over the last 100 ns of P1, the bench read that as part of the sample,
-   and A's held error came out at -1.352 nA (B at 1008 nA read -0.938 nA with 1.43 nA flowing). A
-   scratch copy of the deck with three-clock input phases reads +0.074 and +0.121 nA for these two
-   and +0.12 and +0.15 nA for the 768 nA pair, and every other row moves by less than 0.08 nA. The
-   worst figure of the draw is then C at 1024 nA (1.306 nA), the injection above. The phase
-   table sits in the deck generator and is not changed here.
-
 Comparator latched by its own output on the extracted core
    On the extracted core the comparator holds cmp high after its reset opens in P3, unless the
    bus then falls by about 50 mV. A scratch copy of the model bench at tt (draw 1) with
@@ -824,6 +879,15 @@ Comparator latched by its own output on the extracted core
    lies 2 to 18 nA below the reference and reads 1. The sign-off's three test currents and the
    transfer sweep on the schematic do not reach it. The layout is not changed here, so the model
    bench's threshold figures stay unmeasured on the extracted core.
+
+Comparator trip spread on one draw at fs_hot
+   With three-clock input phases, mismatch draw 6 at fs_hot gives no threshold, because its two
+   tests that turn late trip 2.71 and 3.72 mV above the comparator's input at the reset's
+   release, 1.01 mV apart against the 1 mV that the bench allows. The one-clock deck gave 2.71
+   and 3.05 mV on the same draw (``signoff sim signoff/nanoamp.toml model --corner fs_hot
+   --samples 8 -j 2``, commits 61704a5 and dda8242, extracted core). The other seven draws give
+   thresholds of 0.39 to 1.04 nA. The test whose trip moved has not been traced, and the bench's
+   allowance is not changed.
 
 Model bench run time
    Replacing the bench's eleven route drivers with PWL copies of a measured switch_driver did not

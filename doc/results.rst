@@ -787,6 +787,108 @@ draw's worst row becomes C sinking 1024 nA at 1.306 nA, which is switch injectio
 capacitor 35 um square brings the mended hold bench to 0.746 nA at fs_hot and 0.569 nA at ff_hot
 (scratch copy of the extracted netlist, no mismatch). The cells are not changed here.
 
+Model bench with three-clock input phases
+-----------------------------------------
+
+The model bench now gives bit 0's sampling phases three clocks each, as the sequencer does (design
+notes, Input samples one clock long in the model bench). The one-clock deck is commit dda8242 and
+the three-clock deck is commit 61704a5, both run on the extracted core with every other block as
+transistors. The rows without mismatch come from ``signoff sim signoff/nanoamp.toml model --corner
+C --samples 0 --out build/signoff/NAME``, and the draws from ``signoff sim signoff/nanoamp.toml
+model --corner fs_hot --samples 8 -j 2 --out build/signoff/NAME``, which also reruns the corner
+without mismatch. Each entry is held_error_worst_na, threshold_worst_na and reference_na in nA,
+and "none" marks a run whose comparator check failed. CPU time is the one that model.sh prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - One clock
+     - Three clocks
+     - CPU one clock (s)
+     - CPU three clocks (s)
+   * - tt
+     - none
+     - 0.914, 0.46, 512.1
+     - 0.610, 0.39, 512.1
+     - 61.6
+     - 70.2
+   * - fs_hot
+     - none
+     - 1.547, 0.70, 512.1
+     - 1.103, 0.61, 512.1
+     - 60.2
+     - 76.7
+   * - fs_hot
+     - none (mismatch run)
+     - 1.547, 0.70, 512.1
+     - 1.103, 0.61, 512.1
+     - 49.6
+     - 53.0
+   * - fs_hot
+     - 1
+     - 1.767, 1.08, 514.1
+     - 1.140, 0.89, 514.1
+     - 59.7
+     - 61.4
+   * - fs_hot
+     - 2
+     - 1.438, 0.78, 512.3
+     - 1.213, 0.63, 512.3
+     - 47.5
+     - 62.2
+   * - fs_hot
+     - 3
+     - 2.459, 0.37, 507.5
+     - 1.180, 0.42, 507.5
+     - 55.9
+     - 62.5
+   * - fs_hot
+     - 4
+     - 1.477, 0.52, 512.2
+     - 1.114, 0.39, 512.2
+     - 55.4
+     - 64.8
+   * - fs_hot
+     - 5
+     - 1.362, 0.88, 513.0
+     - 1.248, 0.84, 513.0
+     - 47.6
+     - 73.6
+   * - fs_hot
+     - 6
+     - 1.719, 0.84, 512.4
+     - 1.072, none, 512.4
+     - 49.4
+     - 63.3
+   * - fs_hot
+     - 7
+     - 1.630, 0.66, 512.2
+     - 1.117, 0.56, 512.2
+     - 55.1
+     - 54.7
+   * - fs_hot
+     - 8
+     - 1.382, 1.34, 516.5
+     - 1.028, 1.04, 516.5
+     - 58.2
+     - 56.4
+
+With one-clock input phases every worst entry at fs_hot was A sourcing 1024 nA or B sourcing
+1008 nA, read before the cell had settled. With three clocks no input row of 768 nA or more reads
+over 0.21 nA in any run, and the worst entry of every run at fs_hot is C sinking 1024 nA from
+bus_sum, the switch injection under Open failures in the design notes. The held error at fs_hot therefore still exceeds 1 nA on every draw and without
+mismatch, and the held_error row, which the hold bench judges, is not changed by this. The
+reference is unchanged. Draw 6 prints no threshold, because two of its tests trip 1.01 mV apart
+against the bench's 1 mV (design notes, Comparator trip spread on one draw at fs_hot).
+
+The run covers 182.5 us in place of 122.5 us. Over the nine fs_hot runs the three-clock deck took
+551.9 s of CPU against 478.4 s (61.3 against 53.2 s a run, 15% more), and the single runs at tt
+and fs_hot 70.2 and 76.7 s against 61.6 and 60.2 s. The two decks ran at different times beside
+other work on the machine, so single runs differ by more than the decks do. The tt draws, and the
+ss_cold, ff_hot and sf_cold corners, were not rerun with the three-clock deck.
+
 Sign-off time
 -------------
 
