@@ -884,10 +884,19 @@ Comparator trip spread on one draw at fs_hot
    With three-clock input phases, mismatch draw 6 at fs_hot gives no threshold, because its two
    tests that turn late trip 2.71 and 3.72 mV above the comparator's input at the reset's
    release, 1.01 mV apart against the 1 mV that the bench allows. The one-clock deck gave 2.71
-   and 3.05 mV on the same draw (``signoff sim signoff/nanoamp.toml model --corner fs_hot
+   and 3.06 mV on the same draw (``signoff sim signoff/nanoamp.toml model --corner fs_hot
    --samples 8 -j 2``, commits 61704a5 and dda8242, extracted core). The other seven draws give
-   thresholds of 0.39 to 1.04 nA. The test whose trip moved has not been traced, and the bench's
-   allowance is not changed.
+   thresholds of 0.39 to 1.04 nA.
+
+   Scratch copies of both decks of draw 6, run with the .spiceinit that signoff sim writes and
+   printing each test's figures, show that the trip that moved is the test after the decisions
+   01. Its net current into bus_sum rose from 11.96 to 17.84 nA. A now holds 1022.97 nA of its
+   1024 nA input where it held 1019.74 nA, C's residue rises by the same 3.2 nA, and A and B
+   both copy it into the test. The test after 10 stayed near 9.4 nA and tripped at 2.71 mV in
+   both decks. The trip is read where cmp crosses mid-rail, so a bus that ramps faster has moved
+   further by then. The two tests' buses ramp at about 18 and 10 mV/us in the three-clock deck
+   and 12 and 10 mV/us in the one-clock deck, and both pairs fit a delay of 120 to 140 ns, so
+   the spread looks like comparator delay and not a moving trip. This has not been confirmed by a run, and the bench's allowance is not changed.
 
 Model bench run time
    Replacing the bench's eleven route drivers with PWL copies of a measured switch_driver did not

@@ -881,7 +881,9 @@ over 0.21 nA in any run, and the worst entry of every run at fs_hot is C sinking
 bus_sum, the switch injection under Open failures in the design notes. The held error at fs_hot therefore still exceeds 1 nA on every draw and without
 mismatch, and the held_error row, which the hold bench judges, is not changed by this. The
 reference is unchanged. Draw 6 prints no threshold, because two of its tests trip 1.01 mV apart
-against the bench's 1 mV (design notes, Comparator trip spread on one draw at fs_hot).
+against the bench's 1 mV. A scratch copy of that draw points to the comparator's delay on a test
+whose net current rose from 12 to 18 nA (design notes, Comparator trip spread on one draw at
+fs_hot).
 
 The run covers 182.5 us in place of 122.5 us. Over the nine fs_hot runs the three-clock deck took
 551.9 s of CPU against 478.4 s (61.3 against 53.2 s a run, 15% more), and the single runs at tt
