@@ -452,6 +452,53 @@ and -0.58 nA and read 1. The cause is in the design notes (Comparator zero taken
 switches). The crossings at ff, 1.6 V, 85 C and ff, 2.0 V, 85 C with res and cap high were not
 rerun with Sparse.
 
+With the comparator's reset opened one routing delay after the routing edges (reset_driver),
+``signoff sim signoff/nanoamp.toml comparator --corner C --out build/s1/cmp_C`` at commit db8f49f,
+and ``signoff sim build/crossings.toml comparator --corner C`` for the two crossings at commit
+7e1572b (same circuit), give the figures below on the same schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_errors
+     - threshold_na
+     - supply_ua
+   * - tt
+     - 0
+     - 1
+     - 1.24
+   * - ss_cold
+     - 0
+     - 1
+     - 0.079
+   * - ff_hot
+     - 0
+     - 1
+     - 2.98
+   * - sf_cold
+     - 0
+     - 1
+     - 0.106
+   * - fs_hot
+     - 0
+     - 1
+     - 1.13
+   * - ss, 2.0 V, -40 C
+     - 0
+     - 1
+     - 1.19
+   * - ff, 1.6 V, 85 C
+     - 0
+     - 1
+     - 1.26
+
+The bench's tests are 1 nA apart at the smallest, so a threshold of 1 nA here says only that every
+test of 1 nA or more was decided right. The model bench's thresholds on the extracted core are in
+the model bench section. With the reference dumped into the park node instead of vdd (commit
+dda8242), the same bench made 2 wrong decisions at ss_cold and at sf_cold, with a threshold of
+2 nA, and none at the other three corners.
+
 Whole converter on the extracted core
 -------------------------------------
 
