@@ -323,7 +323,7 @@ foreach cell {a b c} {
         [list ${up}_BN $nlvt 1 1 1 [list vss $nc] $xn] \
         [list at [expr {$x0 + 35.09}]] \
         [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s $switch_options] \
-        [list ${up}_DN $nlvt 0.445 0.15 1 {- -} $sb]]
+        [list ${up}_DN $nlvt 0.5 0.15 1 {- -} $sb]]
 
     # The PMOS switch and its dummy stand over the NMOS pair, so the two clocks' gate stubs
     # pass the hold node trunk alike.
@@ -449,8 +449,8 @@ foreach cell {a b c} {
 }
 
 # The generator centres the channel, so a width that is an odd number of 5 nm steps comes out
-# 5 nm wide. We take a 5 nm sliver off the channel's top edge once every device is placed,
-# since a later call of the generator redraws its cell, so that the dummy switch is 0.445 um.
+# 5 nm wide. We take a 5 nm sliver off the channel's top edge of such a device once every device
+# is placed, since a later call of the generator redraws its cell.
 foreach definition [array names trim] {
     lassign $trim($definition) w l excess
     set top [half $w]
