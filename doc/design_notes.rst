@@ -44,6 +44,142 @@ Injection offset
    trimmed from 0.42 um to 0.44 um, which leaves about 0.02 nA (hold, tt). The trim is steep:
    0.46 um gives -0.15 nA.
 
+Injection at the hot corners
+   With its bus load behind the route switch, the hold bench read 1.27 nA at fs_hot and
+   0.949 nA at ff_hot on the extracted core of the cell before its resize for noise, and the model bench reads 1.30 nA for C sinking
+   1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
+   (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
+   sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
+   negative as the sampling switch opens, by more at higher hold node voltage, and the memory's
+   gm turns that into more held current:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Memory (uA)
+        - gm (uS)
+        - Hold node step (uV)
+        - gm times step (nA)
+        - Held error (nA)
+      * - A samples 1024 nA (three-clock input)
+        - 0.48
+        - 4.48
+        - -36
+        - 0.16
+        - 0.074
+      * - A samples 252 nA from bus_x
+        - 1.25
+        - 7.21
+        - -68
+        - 0.49
+        - 0.428
+      * - C samples 264 nA from bus_sum
+        - 1.80
+        - 8.39
+        - -88
+        - 0.74
+        - 0.817
+      * - C samples 1024 nA from bus_sum
+        - 2.56
+        - 9.19
+        - -137
+        - 1.26
+        - 1.304
+
+   The rest is small. The hold node droops by under 30 uV (0.21 nA) over every hold but the first
+   cycle's. The J source gives up 0.11 nA at most, when a terminal moves 0.36 V up to 0.975 V
+   (A and B at 1024 nA, 1.6 V, 85 C), so its headroom is not the cause. The memory side moves by
+   under 0.03 nA. Mismatch adds about 0.1 nA: without it the same rows read within 0.03 nA of
+   the figures above, and the hold bench's eight draws at fs_hot spread from 0.448 to 0.791 nA
+   around 0.617 nA before its bus load was moved.
+
+   The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
+   leaves charge behind, and for a given charge the error goes as gm over the hold capacitance.
+   A 35 um capacitor reads 0.746 nA at fs_hot, but the settle bench leaves 2.5 nA of a 640 nA
+   step there (see Hold capacitor against the one-clock window), so the charge itself was
+   trimmed instead. With the cell resized for noise the bench read these figures before the fix
+   (extracted core, commit dda8242), with every point but the two largest sourced ones positive
+   at the hot corners and the high edge negative at the cold ones:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Low edge (nA)
+        - High edge (nA)
+      * - tt
+        - 0.529
+        - 0.328
+      * - ss_cold
+        - 0.639
+        - 0.224
+      * - ff_hot
+        - 0.825
+        - 0.604
+      * - sf_cold
+        - 0.306
+        - 0.272
+      * - fs_hot
+        - 1.079
+        - 0.798
+
+   Scratch copies of the hold deck with the dummy's sizes edited in the extracted netlist gave
+   the response of every point to each half. A wider NMOS dummy lowers every point, by more at
+   the cold corners (0.075 um took 0.60 to 0.73 nA off at sf_cold and 0.41 to 0.46 nA at
+   fs_hot). A wider PMOS dummy raises them, by more at fs_hot (0.13 um added 0.16 to 0.57 nA)
+   than at sf_cold (0.05 to 0.31 nA). The PMOS dummy is already at the kit's 0.42 um minimum, so
+   the pairing that would cancel at both hot and cold corners needs a wider PMOS switch, which
+   moves the switch's layout and its couplings and was not tried. The NMOS dummy went from
+   0.445 um to 0.50 um, the width that a linear fit of those runs put between fs_hot and
+   sf_cold. In the hold node of C sinking 1024 nA at fs_hot, the step as the switch opens went
+   from -103 uV to -56 uV, and for C sourcing 1024 nA from -40 uV to +18 uV (scratch deck).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - NMOS, PMOS dummy (um)
+        - Netlist
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+        - fs_hot
+      * - 0.445, 0.42
+        - extracted
+        - 0.529
+        - 0.639
+        - 0.825
+        - 0.306
+        - 1.079
+      * - 0.52, 0.42
+        - extracted, edited
+        -
+        - 0.566
+        - 0.358
+        - 0.913
+        - 0.617
+      * - 0.52, 0.55
+        - extracted, edited
+        -
+        -
+        -
+        - 0.636
+        - 1.183
+      * - 0.50, 0.42
+        - extracted
+        - 0.313
+        - 0.451
+        - 0.235
+        - 0.703
+        - 0.759
+
+   The figures are held_error_na from ``signoff sim signoff/nanoamp.toml hold --corner C`` (first
+   and last rows, commits dda8242 and 521c67d) and from the same run's deck rerun with ngspice
+   on an edited copy of its extracted netlist (middle rows). The worst point is now the high edge
+   at sf_cold and the low edge at fs_hot. The capacitor, the switches and the PMOS dummy are
+   unchanged, so the settling, the loop and the noise are as before (see the results).
+
 Top of the hold window at 1.6 V
    At fs_hot the held error reached -7 nA with the terminal at 1.15 V, because the J source and
    its cascode need about 0.46 V at 1.6 V and hot. The hold bench takes the window's top edge as
@@ -728,63 +864,6 @@ Comparator bench stalled under KLU
 
 Open failures
 -------------
-
-Injection at the hot corners
-   With its bus load behind the route switch, the hold bench reads 1.27 nA at fs_hot and
-   0.949 nA at ff_hot on the extracted core, and the model bench reads 1.30 nA for C sinking
-   1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
-   (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
-   sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
-   negative as the sampling switch opens, by more at higher hold node voltage, and the memory's
-   gm turns that into more held current:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Row
-        - Memory (uA)
-        - gm (uS)
-        - Hold node step (uV)
-        - gm times step (nA)
-        - Held error (nA)
-      * - A samples 1024 nA (three-clock input)
-        - 0.48
-        - 4.48
-        - -36
-        - 0.16
-        - 0.074
-      * - A samples 252 nA from bus_x
-        - 1.25
-        - 7.21
-        - -68
-        - 0.49
-        - 0.428
-      * - C samples 264 nA from bus_sum
-        - 1.80
-        - 8.39
-        - -88
-        - 0.74
-        - 0.817
-      * - C samples 1024 nA from bus_sum
-        - 2.56
-        - 9.19
-        - -137
-        - 1.26
-        - 1.304
-
-   The rest is small. The hold node droops by under 30 uV (0.21 nA) over every hold but the first
-   cycle's. The J source gives up 0.11 nA at most, when a terminal moves 0.36 V up to 0.975 V
-   (A and B at 1024 nA, 1.6 V, 85 C), so its headroom is not the cause. The memory side moves by
-   under 0.03 nA. Mismatch adds about 0.1 nA: without it the same rows read within 0.03 nA of
-   the figures above, and the hold bench's eight draws at fs_hot spread from 0.448 to 0.791 nA
-   around 0.617 nA before its bus load was moved.
-
-   The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
-   leaves charge behind. For a given charge the error goes as gm over the hold capacitance. A
-   scratch copy of the mended hold bench with each hold capacitor drawn 35 um square in place of
-   25 um (about 1.96 times the capacitance) reads 0.746 nA at fs_hot and 0.569 nA at ff_hot. The
-   settling time constant doubles with it, which the loop, hold and model benches then have to
-   show in a one-clock phase.
 
 Input samples one clock long in the model bench
    The model bench gives bit 0's two sampling phases one clock each, where the sequencer gives
