@@ -46,7 +46,8 @@ Injection offset
 
 Injection at the hot corners
    With its bus load behind the route switch, the hold bench read 1.27 nA at fs_hot and
-   0.949 nA at ff_hot on the extracted core of the cell before its resize for noise, and the model bench reads 1.30 nA for C sinking
+   0.949 nA at ff_hot on the extracted core of the cell before its resize for noise, and the
+   model bench read 1.30 nA for C sinking
    1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
    (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
    sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
@@ -97,43 +98,23 @@ Injection at the hot corners
    The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
    leaves charge behind, and for a given charge the error goes as gm over the hold capacitance.
    A 35 um capacitor reads 0.746 nA at fs_hot, but the settle bench leaves 2.5 nA of a 640 nA
-   step there (see Hold capacitor against the one-clock window), so the charge itself was
-   trimmed instead. With the cell resized for noise the bench read these figures before the fix
-   (extracted core, commit dda8242), with every point but the two largest sourced ones positive
-   at the hot corners and the high edge negative at the cold ones:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Low edge (nA)
-        - High edge (nA)
-      * - tt
-        - 0.529
-        - 0.328
-      * - ss_cold
-        - 0.639
-        - 0.224
-      * - ff_hot
-        - 0.825
-        - 0.604
-      * - sf_cold
-        - 0.306
-        - 0.272
-      * - fs_hot
-        - 1.079
-        - 0.798
+   step there (see Hold capacitor against the one-clock window), so we trimmed the charge
+   instead. With the cell resized for noise the bench read 1.079 nA at fs_hot and 0.825 nA at
+   ff_hot. Nearly every point was positive at the hot corners, and most of the high edge was
+   negative at the cold ones (per edge in the results).
 
    Scratch copies of the hold deck with the dummy's sizes edited in the extracted netlist gave
-   the response of every point to each half. A wider NMOS dummy lowers every point, by more at
-   the cold corners (0.075 um took 0.60 to 0.73 nA off at sf_cold and 0.41 to 0.46 nA at
-   fs_hot). A wider PMOS dummy raises them, by more at fs_hot (0.13 um added 0.16 to 0.57 nA)
-   than at sf_cold (0.05 to 0.31 nA). The PMOS dummy is already at the kit's 0.42 um minimum, so
-   the pairing that would cancel at both hot and cold corners needs a wider PMOS switch, which
-   moves the switch's layout and its couplings and was not tried. The NMOS dummy went from
-   0.445 um to 0.50 um, the width that a linear fit of those runs put between fs_hot and
-   sf_cold. In the hold node of C sinking 1024 nA at fs_hot, the step as the switch opens went
-   from -103 uV to -56 uV, and for C sourcing 1024 nA from -40 uV to +18 uV (scratch deck).
+   the response of every point to each half. Widening the NMOS dummy by 0.075 um lowers every
+   point, by 0.28 to 0.46 nA at fs_hot and by more elsewhere (0.37 to 0.73 nA at sf_cold, 0.51
+   to 0.84 nA at ff_hot), least for the cell sourcing 1024 nA, whose gm is lowest. Widening the
+   PMOS dummy by 0.13 um raises every point, by 0.16 to 0.57 nA at fs_hot and only 0.12 to
+   0.32 nA at sf_cold. A narrower PMOS dummy would therefore pull fs_hot and sf_cold together,
+   but it is already at the kit's 0.42 um minimum. The same effect would need a wider PMOS
+   switch, which moves the switch's layout and couplings, and that was not tried. The NMOS dummy
+   went from 0.445 um to 0.50 um, the width that a linear fit of those runs puts between fs_hot
+   and sf_cold. In the hold node of C sinking 1024 nA at fs_hot, the step as the switch opens
+   went from -103 uV to -56 uV, and with C sourcing 1024 nA from -40 uV to +18 uV (scratch
+   deck, 0.52 um).
 
    .. list-table::
       :header-rows: 1
@@ -178,7 +159,7 @@ Injection at the hot corners
    and last rows, commits dda8242 and 521c67d) and from the same run's deck rerun with ngspice
    on an edited copy of its extracted netlist (middle rows). The worst point is now the high edge
    at sf_cold and the low edge at fs_hot. The capacitor, the switches and the PMOS dummy are
-   unchanged, so the settling, the loop and the noise are as before (see the results).
+   unchanged, and the settle, loop and noise figures did not move (see the results).
 
 Top of the hold window at 1.6 V
    At fs_hot the held error reached -7 nA with the terminal at 1.15 V, because the J source and
@@ -841,6 +822,14 @@ Settle bench stopped at ss_cold
    ss_cold with a time step too small at the 2 nA step that gives the cell's gm, at 11 us and
    again with the step moved to 11.5 us. The settle bench keeps reltol=1e-5 and vntol=1e-7 and
    leaves abstol and chgtol at their defaults, and then finishes at every corner.
+
+Noise decks behind the reference sink's ports
+   The reference sink gained a park port after the noise work, and noise_sample, noise_transfer
+   and settle still place it with ten nodes, so ngspice stops at the instance (settle, fs_hot,
+   commit dda8242) and ``make noise`` gives no figure. Scratch copies with the park port tied to
+   vdd, as the hold bench ties it, give the resized cell's figures of the noise work at fs_hot and
+   sf_cold (0.084 nA of residue, s of 0.859 nA and d of 0.747 nA). The decks themselves are not
+   changed here.
 
 Bus load on the hold bench's terminal
    The hold bench hung its 0.3 pF bus load directly on the cell's terminal, while in the macro

@@ -1065,3 +1065,122 @@ trunk stay where they were, so the hold node's couplings are as low as before or
 
 The model, the sndr row and the model bench were not run on the resized cell, and neither were
 the transfer sweep, the crossings or the whole .ci/run.
+
+Dummy switch trimmed for the hot corners
+----------------------------------------
+
+With the hold bench's bus load behind the route switch, the resized cell missed the held_error
+row at fs_hot. The NMOS half of the dummy switch went from 0.445 um to 0.50 um, which moves the
+worst point from fs_hot's low edge to sf_cold's high edge (design notes, Injection at the hot
+corners). Every figure below is on the extracted core with every other block as transistors,
+from ``signoff sim signoff/nanoamp.toml hold --corner C`` at commit dda8242 (before) and 521c67d
+(after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - held_error_na (at most 1)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - before, worst
+     - 0.529
+     - 0.639
+     - 0.825
+     - 0.306
+     - 1.079
+   * - before, low edge and high edge
+     - 0.529, 0.328
+     - 0.639, 0.224
+     - 0.825, 0.604
+     - 0.306, 0.272
+     - 1.079, 0.798
+   * - after, worst
+     - 0.313
+     - 0.451
+     - 0.235
+     - 0.703
+     - 0.759
+   * - after, low edge and high edge
+     - 0.151, 0.313
+     - 0.243, 0.451
+     - 0.235, 0.138
+     - 0.240, 0.703
+     - 0.759, 0.478
+
+The worst corner went from 1.079 nA to 0.759 nA, a margin of 0.241 nA. At tt the worst point is
+now the high edge, where the cell sources 1024 nA. The convert bench at tt
+(``signoff sim signoff/nanoamp.toml convert --corner tt`` at commit 521c67d, extracted core) still
+gives 170, 1 and 254 for 341, 3 and 509 nA, with no wrong decision, no unknown decision edge and
+an input_error_na of 0.670 (0.627 before, from the drawn core table above).
+
+The drawn core passes its own configuration (``signoff run signoff/nanoamp_core.toml -j 2`` at
+commit ce9cc2c, SIGNOFF PASS), with no DRC error, an LVS match and the planted hold node fault
+caught. The layout changes only the dummy's width, and the core still takes 16,504 um2 with
+969 fF of wiring capacitance. The before row is that run at commit c3d26a0, whose cell is the
+same as at dda8242.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core_doubling (nA, at most 3)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - before
+     - 0.389
+     - 1.253
+     - 0.301
+     - 0.544
+     - 1.124
+   * - after
+     - 0.160
+     - 1.062
+     - 0.088
+     - 0.515
+     - 1.046
+
+The hold node's couplings, from the extraction of the hold run at fs_hot, are 0.314 fF to
+sample_a, 0.305 fF to sample_a_n and 0.095 fF to term_a, against 0.314, 0.306 and 0.094 fF before.
+The coupling to the terminal rose by 0.1 aF. Cells B and C read the same.
+
+The NMOS dummy is off while its cell samples, so the sampling loop sees only its junction and
+overlap capacitance. The loop bench (``signoff sim signoff/nanoamp.toml loop --corner C`` at
+commit 521c67d, cell schematic) reads 91.4, 68.1, 91.5, 91.1 and 90.5 degrees of phase margin at
+tt, ss_cold, ff_hot, sf_cold and fs_hot, as for the resized cell. The settle and noise decks that
+``make noise`` runs no longer match the reference sink's ports at commit dda8242 (design notes,
+Noise decks behind the reference sink's ports), so these figures come from scratch copies of the
+three decks with the sink's park port tied to vdd as in the hold bench, run through
+``signoff sim`` on a copy of the sign-off configuration without KLU. Each copy ran with the cell
+of commit dda8242 and with that of 521c67d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Dummy 0.445 um
+     - Dummy 0.50 um
+   * - settle_error_na
+     - fs_hot
+     - 0.084
+     - 0.084
+   * - sample_noise_na (s)
+     - sf_cold
+     - 0.859
+     - 0.859
+   * - driver_noise_na (d)
+     - sf_cold
+     - 0.747
+     - 0.747
+   * - SNDR estimate (dB)
+     - sf_cold
+     - 43.1
+     - 43.1
+
+The other corners of the noise decks, the model bench, the transfer sweep, the crossings and the
+whole .ci/run were not run on the trimmed cell.
