@@ -159,7 +159,9 @@ Injection at the hot corners
    and last rows, commits dda8242 and 521c67d) and from the same run's deck rerun with ngspice
    on an edited copy of its extracted netlist (middle rows). The worst point is now the high edge
    at sf_cold and the low edge at fs_hot. The capacitor, the switches and the PMOS dummy are
-   unchanged, and the settle, loop and noise figures did not move (see the results).
+   unchanged, and the settle, loop and noise figures did not move (see the results). The trim
+   costs a code at ff_hot and at sf_cold, where 341 nA converts to 169 at ff_hot and 509 nA
+   to 253 at both (convert, extracted core), still within the 2 LSB of the corners row.
 
 Top of the hold window at 1.6 V
    At fs_hot the held error reached -7 nA with the terminal at 1.15 V, because the J source and

@@ -1111,10 +1111,48 @@ from ``signoff sim signoff/nanoamp.toml hold --corner C`` at commit dda8242 (bef
      - 0.759, 0.478
 
 The worst corner went from 1.079 nA to 0.759 nA, a margin of 0.241 nA. At tt the worst point is
-now the high edge, where the cell sources 1024 nA. The convert bench at tt
-(``signoff sim signoff/nanoamp.toml convert --corner tt`` at commit 521c67d, extracted core) still
-gives 170, 1 and 254 for 341, 3 and 509 nA, with no wrong decision, no unknown decision edge and
-an input_error_na of 0.670 (0.627 before, from the drawn core table above).
+now the high edge, where the cell sources 1024 nA. The convert bench
+(``signoff sim signoff/nanoamp.toml convert --corner C`` at commit 521c67d, extracted core) gives
+these codes for 341, 3 and 509 nA, with no wrong decision and no unknown decision edge at any
+corner. The before rows are those of the resized cell and of the drawn core table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - codes, before
+     - 170, 1, 254
+     - 170, 1, 254
+     - 170, 1, 253
+     - 170, 1, 254
+     - 170, 2, 254
+   * - codes, after
+     - 170, 1, 254
+     - 170, 1, 254
+     - 169, 1, 253
+     - 170, 1, 253
+     - 170, 1, 254
+   * - input_error_na, before
+     - 0.627
+     - 0.759
+     - 0.783
+     - 1.455
+     - 1.305
+   * - input_error_na, after
+     - 0.670
+     - 0.473
+     - 0.831
+     - 2.348
+     - 0.890
+
+Every code stays within the 2 LSB of the corners row and is exact at tt, but ff_hot and sf_cold
+each lose one code that they had, since the wider dummy lowers every held current at those
+corners by more than at fs_hot.
 
 The drawn core passes its own configuration (``signoff run signoff/nanoamp_core.toml -j 2`` at
 commit ce9cc2c, SIGNOFF PASS), with no DRC error, an LVS match and the planted hold node fault
