@@ -35,10 +35,9 @@ XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * dummy switch
-* NMOS half sized on the hold bench at the five corners (extracted core). The halves of the
-* switch and dummy drift apart with process and temperature, so the null moves between corners.
-* 0.50 splits the worst held error between fs_hot (high, sinking 1024 nA) and sf_cold (low).
-* 0.445 cancelled at tt only and left 1.08 nA at fs_hot.
+* NMOS half trimmed on the hold bench at the five corners (extracted core). The halves drift
+* apart with corner, and 0.50 sets fs_hot's high error against sf_cold's low one, where 0.445
+* nulled tt and left 1.08 nA at fs_hot. The PMOS half is at the kit's minimum width.
 XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP g s g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
