@@ -1070,9 +1070,9 @@ Dummy switch trimmed for the hot corners
 ----------------------------------------
 
 With the hold bench's bus load behind the route switch, the resized cell missed the held_error
-row at fs_hot. The NMOS half of the dummy switch went from 0.445 um to 0.50 um, which moves the
-worst point from fs_hot's low edge to sf_cold's high edge (design notes, Injection at the hot
-corners). Every figure below is on the extracted core with every other block as transistors,
+row at fs_hot. The NMOS half of the dummy switch went from 0.445 um to 0.50 um, which brings
+fs_hot's low edge down to 0.759 nA and takes sf_cold's high edge to 0.703 nA, now the two worst
+points (design notes, Injection at the hot corners). Every figure below is on the extracted core with every other block as transistors,
 from ``signoff sim signoff/nanoamp.toml hold --corner C`` at commit dda8242 (before) and 521c67d
 (after).
 
@@ -1151,7 +1151,7 @@ corner. The before rows are those of the resized cell and of the drawn core tabl
      - 0.890
 
 Every code stays within the 2 LSB of the corners row and is exact at tt, but ff_hot and sf_cold
-each lose one code that they had, since the wider dummy lowers every held current at those
+each lose one code that they had, since the wider dummy lowers every held error at those
 corners by more than at fs_hot.
 
 The drawn core passes its own configuration (``signoff run signoff/nanoamp_core.toml -j 2`` at
