@@ -44,6 +44,125 @@ Injection offset
    trimmed from 0.42 um to 0.44 um, which leaves about 0.02 nA (hold, tt). The trim is steep:
    0.46 um gives -0.15 nA.
 
+Injection at the hot corners
+   With its bus load behind the route switch, the hold bench read 1.27 nA at fs_hot and
+   0.949 nA at ff_hot on the extracted core of the cell before its resize for noise, and the
+   model bench read 1.30 nA for C sinking
+   1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
+   (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
+   sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
+   negative as the sampling switch opens, by more at higher hold node voltage, and the memory's
+   gm turns that into more held current:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Memory (uA)
+        - gm (uS)
+        - Hold node step (uV)
+        - gm times step (nA)
+        - Held error (nA)
+      * - A samples 1024 nA (three-clock input)
+        - 0.48
+        - 4.48
+        - -36
+        - 0.16
+        - 0.074
+      * - A samples 252 nA from bus_x
+        - 1.25
+        - 7.21
+        - -68
+        - 0.49
+        - 0.428
+      * - C samples 264 nA from bus_sum
+        - 1.80
+        - 8.39
+        - -88
+        - 0.74
+        - 0.817
+      * - C samples 1024 nA from bus_sum
+        - 2.56
+        - 9.19
+        - -137
+        - 1.26
+        - 1.304
+
+   The rest is small. The hold node droops by under 30 uV (0.21 nA) over every hold but the first
+   cycle's. The J source gives up 0.11 nA at most, when a terminal moves 0.36 V up to 0.975 V
+   (A and B at 1024 nA, 1.6 V, 85 C), so its headroom is not the cause. The memory side moves by
+   under 0.03 nA. Mismatch adds about 0.1 nA: without it the same rows read within 0.03 nA of
+   the figures above, and the hold bench's eight draws at fs_hot spread from 0.448 to 0.791 nA
+   around 0.617 nA before its bus load was moved.
+
+   The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
+   leaves charge behind, and for a given charge the error goes as gm over the hold capacitance.
+   A 35 um capacitor reads 0.746 nA at fs_hot, but the settle bench leaves 2.5 nA of a 640 nA
+   step there (see Hold capacitor against the one-clock window), so we trimmed the charge
+   instead. With the cell resized for noise the bench read 1.079 nA at fs_hot and 0.825 nA at
+   ff_hot. Nearly every point was positive at the hot corners, and most of the high edge was
+   negative at the cold ones (per edge in the results).
+
+   Scratch copies of the hold deck with the dummy's sizes edited in the extracted netlist gave
+   the response of every point to each half. Widening the NMOS dummy by 0.075 um lowers every
+   point, by 0.28 to 0.46 nA at fs_hot and by more elsewhere (0.37 to 0.73 nA at sf_cold, 0.51
+   to 0.84 nA at ff_hot), least for the cell sourcing 1024 nA, whose gm is lowest. Widening the
+   PMOS dummy by 0.13 um raises every point, by 0.16 to 0.57 nA at fs_hot and only 0.12 to
+   0.32 nA at sf_cold. A narrower PMOS dummy would therefore pull fs_hot and sf_cold together,
+   but it is already at the kit's 0.42 um minimum. The same effect would need a wider PMOS
+   switch, which moves the switch's layout and couplings, and that was not tried. The NMOS dummy
+   went from 0.445 um to 0.50 um, the width that a linear fit of those runs puts between fs_hot
+   and sf_cold. In the hold node of C sinking 1024 nA at fs_hot, the step as the switch opens
+   went from -103 uV to -56 uV, and with C sourcing 1024 nA from -40 uV to +18 uV (scratch
+   deck, 0.52 um).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - NMOS, PMOS dummy (um)
+        - Netlist
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+        - fs_hot
+      * - 0.445, 0.42
+        - extracted
+        - 0.529
+        - 0.639
+        - 0.825
+        - 0.306
+        - 1.079
+      * - 0.52, 0.42
+        - extracted, edited
+        -
+        - 0.566
+        - 0.358
+        - 0.913
+        - 0.617
+      * - 0.52, 0.55
+        - extracted, edited
+        -
+        -
+        -
+        - 0.636
+        - 1.183
+      * - 0.50, 0.42
+        - extracted
+        - 0.313
+        - 0.451
+        - 0.235
+        - 0.703
+        - 0.759
+
+   The figures are held_error_na from ``signoff sim signoff/nanoamp.toml hold --corner C`` (first
+   and last rows, commits dda8242 and 521c67d) and from the same run's deck rerun with ngspice
+   on an edited copy of its extracted netlist (middle rows). The worst point is now the high edge
+   at sf_cold and the low edge at fs_hot. The capacitor, the switches and the PMOS dummy are
+   unchanged, and the settle, loop and noise figures did not move (see the results). The trim
+   costs a code at ff_hot and at sf_cold, where 341 nA converts to 169 at ff_hot and 509 nA
+   to 253 at both (convert, extracted core), still within the 2 LSB of the corners row.
+
 Top of the hold window at 1.6 V
    At fs_hot the held error reached -7 nA with the terminal at 1.15 V, because the J source and
    its cascode need about 0.46 V at 1.6 V and hot. The hold bench takes the window's top edge as
@@ -828,6 +947,13 @@ Settle bench stopped at ss_cold
    again with the step moved to 11.5 us. The settle bench keeps reltol=1e-5 and vntol=1e-7 and
    leaves abstol and chgtol at their defaults, and then finishes at every corner.
 
+Noise decks behind the reference sink's ports
+   For a while the reference sink had a park port (see Comparator zero taken while the bus
+   switches), and noise_sample, noise_transfer and settle, which place it with ten nodes, stopped
+   at that instance (settle, fs_hot, commit dda8242). Scratch copies with the port tied to vdd
+   gave the resized cell's figures at fs_hot and sf_cold (0.084 nA of residue, s of 0.859 nA and d
+   of 0.747 nA). The port is gone again, so the decks run as written.
+
 Bus load on the hold bench's terminal
    The hold bench hung its 0.3 pF bus load directly on the cell's terminal, while in the macro
    every bus reaches a terminal through a route switch. The capacitor took about half of the
@@ -851,62 +977,6 @@ Comparator bench stalled under KLU
 Open failures
 -------------
 
-Injection at the hot corners
-   With its bus load behind the route switch, the hold bench reads 1.27 nA at fs_hot and
-   0.949 nA at ff_hot on the extracted core, and the model bench reads 1.30 nA for C sinking
-   1024 nA at fs_hot with or without mismatch. A scratch copy of the model bench's deck at fs_hot
-   (draw 4) had zero-volt meters on each cell's memory, J source, J cascode, memory cascode and
-   sampling switch, and saved the hold nodes. Every row shows the same error. The hold node steps
-   negative as the sampling switch opens, by more at higher hold node voltage, and the memory's
-   gm turns that into more held current:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Row
-        - Memory (uA)
-        - gm (uS)
-        - Hold node step (uV)
-        - gm times step (nA)
-        - Held error (nA)
-      * - A samples 1024 nA (three-clock input)
-        - 0.48
-        - 4.48
-        - -36
-        - 0.16
-        - 0.074
-      * - A samples 252 nA from bus_x
-        - 1.25
-        - 7.21
-        - -68
-        - 0.49
-        - 0.428
-      * - C samples 264 nA from bus_sum
-        - 1.80
-        - 8.39
-        - -88
-        - 0.74
-        - 0.817
-      * - C samples 1024 nA from bus_sum
-        - 2.56
-        - 9.19
-        - -137
-        - 1.26
-        - 1.304
-
-   The rest is small. The hold node droops by under 30 uV (0.21 nA) over every hold but the first
-   cycle's. The J source gives up 0.11 nA at most, when a terminal moves 0.36 V up to 0.975 V
-   (A and B at 1024 nA, 1.6 V, 85 C), so its headroom is not the cause. The memory side moves by
-   under 0.03 nA. Mismatch adds about 0.1 nA: without it the same rows read within 0.03 nA of
-   the figures above, and the hold bench's eight draws at fs_hot spread from 0.448 to 0.791 nA
-   around 0.617 nA before its bus load was moved.
-
-   The dummy switch was trimmed at tt, so a corner where the NMOS and PMOS halves move apart
-   leaves charge behind. For a given charge the error goes as gm over the hold capacitance. A
-   scratch copy of the mended hold bench with each hold capacitor drawn 35 um square in place of
-   25 um (about 1.96 times the capacitance) reads 0.746 nA at fs_hot and 0.569 nA at ff_hot. The
-   settling time constant doubles with it, which the loop, hold and model benches then have to
-   show in a one-clock phase.
 
 Comparator latched by its own output on the extracted core
    On the extracted core the comparator holds cmp high after its reset opens in P3, unless the
