@@ -29,7 +29,9 @@ each decision at the edge that ends P3 and loads the code at the end of the fram
 Only A, B, the reference and C are on bus_sum while C samples. The clamp that limits the bus in P3
 rests on the park node in P4 and returns with bus_sum's own park in P1. Each cell's memory cascode
 is regulated by a one-transistor booster, so a held cell delivers the same current at whatever
-terminal voltage the next cell samples at.
+terminal voltage the next cell samples at. The comparator's reset has a slower driver than the
+routing switches, so it opens after the routing edges of P3 and the comparator takes its zero on a
+bus that has stopped switching.
 
 ## Results
 
@@ -111,13 +113,14 @@ make test
 
 The tests run before the sign-off. Besides the sequencer's own testbench and the model bench's
 measures, they run the sequencer in Icarus and fail when the model bench's deck sets any control
-otherwise than the sequencer in some phase, and they check that a planted swap of two controls
-is caught.
+otherwise than the sequencer in any clock, and they check that two planted deck faults (two
+controls swapped in one phase, and one-clock input phases) are caught.
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
-draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch` and
-`make crossings`. `make model` runs the model bench at the five corners, eight mismatch draws each,
+draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
+`make crossings` and `make noise`, which prints one cell's sampled noise and the noise that a
+held cell hands on, from .noise, at the five corners. `make model` runs the model bench at the five corners, eight mismatch draws each,
 as the sign-off does.
 
 ## Repository
