@@ -251,6 +251,55 @@ is now three decks of five, which since share one body and differ only in their 
 The third deck (503 to 511 nA) at tt on the extracted core, after that change, also gives every
 code exactly.
 
+A fourth deck, transfer_4, converts inputs whose bit-0 or bit-1 decision lies within 3 nA of
+zero: 127.3 and 128.7 nA (bit 1 at -2.8 and +2.8 nA after a 0), 383.3 and 384.7 nA (the same
+after a 1) and 254.5 nA (bit 0 at -3 nA). ``signoff sim signoff/nanoamp.toml transfer_4 --corner
+C`` at commit ed6b94f, on the extracted core, gives these codes. sf_cold is not one of the
+deck's two corners in ``make transfer``, and was run because a reading of the repair converted
+254.5 nA to 126 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (nA)
+     - Ideal
+     - tt
+     - ss_cold
+     - sf_cold
+   * - 127.3
+     - 63
+     - 63
+     - 63
+     - 64
+   * - 128.7
+     - 64
+     - 64
+     - 64
+     - 64
+   * - 383.3
+     - 191
+     - 191
+     - 191
+     - 192
+   * - 384.7
+     - 192
+     - 192
+     - 192
+     - 192
+   * - 254.5
+     - 127
+     - 126
+     - 127
+     - 126
+
+Every miss is 1 LSB, inside the 2 LSB of codes_corners. At tt 254.5 nA passes bit 0 and misses
+only the last bit, so its whole error is -0.5 nA or more, about the pin's loss that convert
+reads as input_error_na (0.67 nA at tt). At sf_cold convert reads an input_error_na of 2.35 nA,
+and an input error of +0.7 nA is enough to put the bit-1 current of 127.3 and 383.3 nA above
+zero, so those two misses are not shown to be the comparator's. The deck at the earlier commit
+dda8242, with the reference dumped into the park node and the cell before its dummy trim, gave
+every code exactly at tt, ss_cold, ff_hot and fs_hot and 126 for 254.5 nA at sf_cold.
+
 Crossings
 ---------
 
@@ -1216,6 +1265,44 @@ trunk stay where they were, so the hold node's couplings are as low as before or
 
 The model, the sndr row and the model bench were not run on the resized cell, and neither were
 the transfer sweep, the crossings or the whole .ci/run.
+
+The same decks at commit ed6b94f, after the dummy trim below, through ``make noise`` (76 s in
+all). The estimate uses the weights of the design notes (Cell noise), with 2 nA quantisation and
+a 177 nA rms sine. These are .noise estimates on the cell's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - sample_noise_na
+     - 0.813
+     - 0.776
+     - 0.821
+     - 0.859
+     - 0.761
+   * - driver_noise_na
+     - 0.713
+     - 0.688
+     - 0.736
+     - 0.747
+     - 0.674
+   * - settle_error_na
+     - 0.024
+     - 0.010
+     - 0.029
+     - 0.003
+     - 0.084
+   * - SNDR estimate (dB)
+     - 43.4
+     - 43.7
+     - 43.3
+     - 43.1
+     - 43.9
 
 Dummy switch trimmed for the hot corners
 ----------------------------------------
