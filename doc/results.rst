@@ -298,7 +298,7 @@ reads as input_error_na (0.67 nA at tt). At sf_cold convert reads an input_error
 and an input error of +0.7 nA is enough to put the bit-1 current of 127.3 and 383.3 nA above
 zero, so those two misses are not shown to be the comparator's. The deck at the earlier commit
 dda8242, with the reference dumped into the park node and the cell before its dummy trim, gave
-every code exactly at tt, ss_cold, ff_hot and fs_hot and 126 for 254.5 nA at sf_cold.
+every code exactly at ss_cold, ff_hot and fs_hot and 126 for 254.5 nA at sf_cold.
 
 Crossings
 ---------
