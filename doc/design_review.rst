@@ -316,3 +316,43 @@ The table keeps each case as it was found, the repair, and what covers it now.
        sf_cold, the worst corner. A larger capacitor leaves too much of each step unsettled in
        one clock, so 45 dB is out of reach for the cell alone (design notes, Cell noise).
      - make noise; the model's sndr row once the model exists
+
+Review of the comparator's zero repair
+--------------------------------------
+
+The repair of S1 was read by a review with no part in it, while the reference still dumped into
+the park node (commit dda8242), with scratch probes on the schematics and transfer_4 on the
+extracted core. It showed no fault in the reset's timing. Its two other findings are below, with
+what became of them once the reference went back to its vdd dump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Case
+     - Severity
+     - Outcome
+     - Covered by
+   * - transfer_4 at sf_cold converts 254.5 nA to 126, with bit 0 decided right.
+     - low
+     - The same deck at commit ed6b94f gives 126 at tt and sf_cold as well, and 64 and 192 for
+       127.3 and 383.3 nA at sf_cold, 1 LSB each. convert reads an input error of 2.35 nA at
+       sf_cold, enough for those misses, so they are not shown to be the comparator's. Not traced
+       further.
+     - results (Transfer sweep); codes_corners
+   * - The doubling bench ties the park port of its reference to vdd, so its park nodes carry no
+       dumped reference as the converter's did.
+     - low
+     - Gone with the park port.
+     - doubling
+   * - The design notes kept the old entry on the comparator's zero and had no entry for the
+       repair.
+     - low
+     - The entry now gives the repair, the park-node dump that was reverted, and the runs.
+     - design notes
+
+The cases that showed no fault: the edge order of the reset driver against the routing and
+sampling drivers on their real loads (the reset opens 10.3 ns after the last routing edge of P3
+at ff_hot and 30.4 ns at ss_cold, and closes 8.7 and 24.6 ns after cmp_in opens in P4; sf_cold
+and fs_hot lie between), and the first frame after wake, read but not run. Its park node and
+reference figures were for the park-node dump and no longer apply.
