@@ -41,7 +41,7 @@ of the three cells are drawn as one common-centroid row of w=1 um units. Every b
 instantiates the core simulates its extracted netlist, with every other block as transistors from
 its schematic, which is why signoff/nanoamp.toml reports those rows as met on the schematic. The
 loop bench breaks the cell open and runs its schematic. The figures are from one whole run of
-`.ci/run` on a clean clone of commit 5b97a6a (both sign-off configurations). Margin is the distance
+`.ci/run` on a clean clone of commit 1f4bb61 (both sign-off configurations). Margin is the distance
 from the worst corner to the limit. Rows that miss stand in `signoff/pending` with their reasons.
 Active power leaves out the sequencer, which runs as RTL in d_cosim, and power-down current leaves
 out the input current.
@@ -49,29 +49,33 @@ out the input current.
 | Row | Netlist | Limit | Worst | Margin | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | codes_typical (LSB, 341, 3, 509 nA) | extracted core | 0 | 0 (tt) | 0 | 0 (170, 1, 254) | | | | |
-| codes_corners (LSB) | extracted core | 2 | 1 (ff_hot, fs_hot) | 1 | 0 | 0 | 1 (170, 1, 253) | 0 | 1 (170, 2, 254) |
-| held_error (nA) | extracted core | 1 | 0.617 (fs_hot) | 0.383 | 0.323 | 0.527 | 0.312 | 0.415 | 0.617 |
-| doubling_error (nA) | extracted core | 3 | 1.645 (fs_hot) | 1.355 | 0.484 | 1.398 | 0.383 | 0.473 | 1.645 |
-| core_doubling (nA, own configuration) | extracted core | 3 | 1.645 (fs_hot) | 1.355 | 0.484 | 1.398 | 0.383 | 0.473 | 1.645 |
-| cell_loop phase margin (deg) | cell schematic | at least 45 | 64.9 (ss_cold) | 19.9 | 88.6 | 64.9 | 87.4 | 88.2 | 87.4 |
+| codes_corners (LSB) | extracted core | 2 | 1 (ff_hot, sf_cold) | 1 | 0 | 0 | 1 (169, 1, 253) | 1 (170, 1, 253) | 0 |
+| held_error (nA) | extracted core | 1 | 0.759 (fs_hot) | 0.241 | 0.313 | 0.451 | 0.235 | 0.703 | 0.759 |
+| doubling_error (nA) | extracted core | 3 | 1.062 (ss_cold) | 1.938 | 0.160 | 1.062 | 0.088 | 0.515 | 1.046 |
+| core_doubling (nA, own configuration) | extracted core | 3 | 1.062 (ss_cold) | 1.938 | 0.160 | 1.062 | 0.088 | 0.515 | 1.046 |
+| cell_loop phase margin (deg) | cell schematic | at least 45 | 68.1 (ss_cold) | 23.1 | 91.4 | 68.1 | 91.5 | 91.1 | 90.5 |
 | bias_startup (us) | schematic | 50 | 31.3 (ss_cold) | 18.7 | 10.7 | 31.3 | 9.1 | 20.6 | 13.3 |
 | wake_from_power_down (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
 | wake_from_supply_ramp (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
-| active_power at 256 nA (uW) | extracted core | 70 | 39.7 (tt) | 30.3 | 39.7 | | | | |
+| active_power at 256 nA (uW) | extracted core | 70 | 40.2 (tt) | 29.8 | 40.2 | | | | |
 | power_down_current (nA) | extracted core | 100 | 5.4 (tt) | 94.6 | 5.4 | | | | |
 | logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | 0 | 0 | | | | |
 
-The drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold
-node trunk stopped short so that every hold capacitor floats, is caught. The core takes
-16,216 um2 and 977 fF of wiring capacitance.
+In the same run convert counts no wrong decision and no unknown decision edge at any corner. The
+drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold node
+trunk stopped short so that every hold capacitor floats, is caught. The core takes 16,504 um2.
 
-The model bench runs in every sign-off for the sndr row's 8 draws at five corners, and its
-per-draw figures are in `doc/results.rst`. The real-number model, the SNDR measurement, the
-sequencer's self-checking bench and its flow are not built, so model_agreement, sndr, logic_bench
-and the flow rows are open. The whole .ci/run took 1868 s and 220 CPU minutes, over the 150 that
-CI allows, and the sign-off took 1839 s, with the model bench (41 runs, 93 CPU minutes) and convert
-(618 s a corner at most) the longest. The per-corner detail, the transfer sweep at tt and ss_cold,
-the crossings of the specification's ranges and the comparator bench are in `doc/results.rst`.
+The model bench runs in every sign-off for the sndr row's 8 draws at five corners. Over every draw
+the cells hold within 0.29 to 0.88 nA, and the reference sinks 505.3 to 518.2 nA. The comparator's
+threshold comes out on 30 of the 41 runs, within 1 nA at tt, ff_hot and fs_hot, 2.1 to 4.6 nA
+at sf_cold and on none at ss_cold, which stays open in `signoff/pending`. From .noise, one cell's
+noise puts the -0.2 dBFS sine at about 43.1 dB at sf_cold before mismatch and distortion, against
+the sndr row's 44 dB (`make noise`). The real-number model, the SNDR measurement, the sequencer's
+self-checking bench and its flow are not built, so model_agreement, sndr, logic_bench and the flow
+rows are open. The whole .ci/run took 13 min 47 s of wall time and 97 CPU minutes on 8 cores, and
+the sign-off 805 s, with the model bench (41 runs, 44 CPU minutes) the largest. The per-corner
+detail, the transfer sweep, the crossings of the specification's ranges and the comparator bench
+are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
