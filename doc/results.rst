@@ -987,6 +987,84 @@ and fs_hot 70.2 and 76.7 s against 61.6 and 60.2 s. The two decks ran at differe
 other work on the machine, so single runs differ by more than the decks do. The tt draws, and the
 ss_cold, ff_hot and sf_cold corners, were not rerun with the three-clock deck.
 
+Model bench in the .ci/run at commit 1f4bb61
+--------------------------------------------
+
+The .ci/run on a clean clone of commit 1f4bb61 ran the model bench on the extracted core with
+three-clock input phases, the comparator's delayed reset and the cell after its dummy trim. Each
+entry is held_error_worst_na, threshold_worst_na and reference_na in nA, and "none" marks a run
+whose comparator check failed, so that it printed no threshold. Every held error is under 1 nA,
+the worst 0.883 nA at fs_hot (draw 7), against 1.196 to 1.375 nA at fs_hot at commit 5b97a6a.
+The runs took 49 to 82 s of CPU each, 2654 s in all, eight at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - none
+     - 0.361, 0.28, 512.1
+     -
+     -
+     -
+     -
+   * - 1
+     - 0.349, 0.34, 514.3
+     - 0.472, none, 514.1
+     - 0.447, 0.42, 514.6
+     - 0.491, 2.09, 514.6
+     - 0.845, 0.70, 514.1
+   * - 2
+     - 0.530, 0.29, 512.3
+     - 0.574, none, 511.8
+     - 0.496, 0.33, 512.7
+     - 0.754, 2.07, 512.2
+     - 0.838, 0.67, 512.3
+   * - 3
+     - 0.406, 0.62, 506.8
+     - 0.485, none, 505.3
+     - 0.291, 0.88, 507.9
+     - 0.431, 4.56, 505.7
+     - 0.658, 0.96, 507.5
+   * - 4
+     - 0.407, 0.46, 512.1
+     - 0.497, none, 511.6
+     - 0.323, 0.58, 512.6
+     - 0.545, 2.18, 512.0
+     - 0.776, 0.06, 512.2
+   * - 5
+     - 0.422, 0.29, 513.1
+     - 0.546, none, 512.8
+     - 0.385, 0.39, 513.5
+     - 0.637, none, 513.2
+     - 0.760, 0.64, 513.0
+   * - 6
+     - 0.487, 0.45, 512.3
+     - 0.531, none, 511.8
+     - 0.433, 0.32, 512.8
+     - 0.611, none, 512.2
+     - 0.732, 0.65, 512.3
+   * - 7
+     - 0.362, 0.60, 512.2
+     - 0.463, none, 511.6
+     - 0.508, 0.45, 512.7
+     - 0.502, 2.49, 512.0
+     - 0.883, 0.71, 512.2
+   * - 8
+     - 0.408, 0.63, 517.2
+     - 0.512, none, 517.8
+     - 0.338, 0.75, 517.0
+     - 0.564, none, 518.2
+     - 0.624, 0.61, 516.5
+
+The thresholds are the bench's own reading, which a direct search on the schematic found up to
+about 2 nA off where a kick or a slow turn sets its trip (design notes, Thresholds from the swing
+against a direct search).
+
 Sign-off time
 -------------
 
