@@ -1062,7 +1062,10 @@ Comparator threshold on the extracted core
    extracted core still gives no threshold on some runs and more than 1 nA on others. Without
    mismatch it gives 0.16 nA at tt, 0.23 nA at ff_hot and 0.63 nA at fs_hot, and no threshold at
    ss_cold and sf_cold, where its check finds cmp's turns inconsistent with the swing (extracted
-   core, scratch tree of commit 7e1572b). Two causes were shown. At the start of P3 the bus dips
+   core, scratch tree of commit 7e1572b). With the cell's later dummy trim and three-clock input
+   phases in the bench, the .ci/run at commit 1f4bb61 gave a threshold on 30 of the 41 runs, at
+   most 0.96 nA at tt, ff_hot and fs_hot, 2.1 to 4.6 nA on five draws at sf_cold and none at
+   ss_cold. Two causes were shown. At the start of P3 the bus dips
    by about 3.3 mV and keeps 1.6 mV of it, and the first stage in reset recovers from that slowly,
    because its current-starved stack carries under 0.1 uA at 1.6 V and -40 C. At tt on the
    schematic in1 still sat 1.4 mV below its reset level when the reset opened at 32 ns, and

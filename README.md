@@ -93,9 +93,9 @@ make convert
 ```
 
 This runs the convert bench at tt on the extracted core and prints each input current with its
-code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit 5922791
+code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit c53f5c9
 with an empty HOME (`env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT make convert`) it took
-3 min 17 s, builds included, and printed:
+4 min 42 s, builds included, and printed:
 
 ```
 converting 341, 3 and 509 nA at tt, which takes several minutes (log in build/signoff/convert.log)
