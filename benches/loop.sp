@@ -29,7 +29,7 @@ XBP nc vbp_aux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XSN t s hold vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSP t sb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDN hold sb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.445 l=0.15 ad=0.129 as=0.129 pd=1.47 ps=1.47
+XDN hold sb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP hold s hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends si_cell_open
 
