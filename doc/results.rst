@@ -1125,8 +1125,8 @@ One .ci/run on a clean clone of commit 1f4bb61, with an empty HOME on the eight-
 nothing else running, took 827 s of wall time and 5840 s of CPU (97 CPU minutes). The sign-off
 took 805 s, 108 s for the core's own configuration and 697 s for signoff/nanoamp.toml. The model
 bench's 41 runs took 2654 s of CPU as model.sh prints it (49 to 82 s a run), against 5561 s at
-commit 5b97a6a, on a machine that ran each deck faster than then, although its input phases now
-last three clocks.
+commit 5b97a6a, although its input phases now last three clocks and each run simulates 182.5 us
+instead of 122.5 us. Why it takes less CPU than then was not traced.
 
 Cell noise and the resized cell
 -------------------------------
