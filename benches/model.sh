@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
-# Block runs for the real-number model at one corner and mismatch draw
+# Block runs for the real-number model at one corner and mismatch draw, then the model itself on
+# the sine and the ramp, or without noise on the levels of the file given as the argument
 set -euo pipefail
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+levels=${1:-}
 ngspice=${MODEL_NGSPICE:-ngspice}
+root=$(pwd)
 
 python3 benches/model_deck.py > "$work/model_deck.sp"
 
@@ -45,4 +48,62 @@ for table in model_cells.csv model_comparator.csv model_reference.csv; do
         failed=1
     fi
 done
-exit $failed
+if [ "$failed" -ne 0 ]; then
+    echo "the real-number model needs every block figure, so it was not run"
+    exit 1
+fi
+
+# .noise estimates of one cell on the same models and draw
+# KLU breaks .noise, so these decks solve with Sparse.
+for deck in noise_sample noise_transfer; do
+    {
+        echo "$deck: .noise estimate for the real-number model"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        grep -q -i '^\.subckt si_cell ' "$SIGNOFF_NETLIST" || echo ".include $root/cells/si_cell.spice"
+        echo ".option sparse"
+        sed -e 1d -e '/^\.include cells\/si_cell\.spice$/d' "benches/$deck.sp"
+    } > "$work/$deck.sp"
+    if ! "$ngspice" -b "$work/$deck.sp" > "$work/$deck.log" 2>&1 || \
+            grep -q -i -E '^error|analysis not completed|simulation\(s\) aborted' "$work/$deck.log"; then
+        echo "the .noise run $deck failed, see $work/$deck.log"
+        exit 1
+    fi
+done
+
+python3 model/parameters.py "$work/model_cells.csv" "$work/model_comparator.csv" \
+    "$work/model_reference.csv" "$work/noise_sample.log" "$work/noise_transfer.log" \
+    > "$work/model_parameters.txt"
+awk '/_noise /{printf "%s %s nA rms, ", $1, $2} END{print "from .noise, an estimate"}' "$work/model_parameters.txt"
+
+# the model around the sequencer's RTL
+# The timescale of the bench, the first file, covers the other two.
+iverilog -g2012 -o "$work/model_bench.vvp" model/model_bench.sv rtl/nanoamp_seq.sv \
+    model/nanoamp_analog.sv > "$work/iverilog.log" 2>&1 || { cat "$work/iverilog.log"; exit 1; }
+
+# run_model RECORD ARGUMENTS...
+run_model() {
+    local record=$1
+    shift
+    vvp -n "$work/model_bench.vvp" +record=$record +codes="$work/${record}_codes.txt" \
+        +parameters="$work/model_parameters.txt" "$@" > "$work/${record}_model.log" 2>&1 || {
+        tail -n 5 "$work/${record}_model.log"
+        exit 1
+    }
+    if grep -q -E '^(FATAL|ERROR)' "$work/${record}_model.log"; then
+        tail -n 5 "$work/${record}_model.log"
+        exit 1
+    fi
+}
+
+if [ -n "$levels" ]; then
+    run_model levels +levels="$levels" +noiseless
+    exit 0
+fi
+
+seed=${SIGNOFF_SEED:-1}
+run_model sine +seed=$((seed * 2))
+run_model ramp +seed=$((seed * 2 + 1))
+echo "sndr_db rests on the cells' noise from .noise, an estimate, since ngspice has no periodic noise analysis"
+python3 model/measure.py sine "$work/sine_codes.txt"
+python3 model/measure.py ramp "$work/ramp_codes.txt"

@@ -73,11 +73,11 @@ XS_dummy_a dummy_a iin_a a_in_off a_in_on vdd 0 route_switch
 XS_dummy_b dummy_b iin_b b_in_off b_in_on vdd 0 route_switch
 XDUMMY_A dummy_a vbp vbpc vbnc vdd vdd 0 dummy_load
 XDUMMY_B dummy_b vbp vbpc vbnc vdd vdd 0 dummy_load
-VIN_RETURN iin_return 0 0.72
+VIN_RETURN iin_return 0 0.723
 RIN_A iin_a iin_return 100meg
-CIN_A iin_a 0 1p
+CIN_A iin_a 0 5p
 RIN_B iin_b iin_return 100meg
-CIN_B iin_b 0 1p
+CIN_B iin_b 0 5p
 
 * loads
 XPARK park vbp vbpc vbnc vdd 0 park_load

@@ -6,7 +6,8 @@ cases=tests/cases/model
 work=build/tests/model
 failures=0
 
-# run_case NAME LOG STATUS NO_TABLES EXPECTED_EXIT EXPECTED_OUTPUT
+# run_case NAME LOG STATUS NO_TABLES EXPECTED_EXIT EXPECTED_BLOCK_FIGURES
+# A run that exits 0 must also print each of the model's four figures once.
 run_case() {
     local name=$1 log=$2 status=$3 no_tables=$4 expected_exit=$5 expected=$6
     rm -rf "$work/$name"
@@ -17,9 +18,18 @@ run_case() {
         FAKE_LOG="$cases/$log" FAKE_STATUS=$status FAKE_NO_TABLES=$no_tables \
         benches/model.sh 2>&1)
     exit_code=$?
-    local figures
-    figures=$(printf '%s\n' "$output" | grep -E '^[a-z_]+ = ' || true)
-    if [ "$exit_code" -ne "$expected_exit" ] || [ "$figures" != "$expected" ]; then
+    local figures model_figures=4 name_
+    figures=$(printf '%s\n' "$output" | grep -E '^(held_error_worst_na|threshold_worst_na|reference_na) = ' || true)
+    if [ "$expected_exit" -eq 0 ]; then
+        for name_ in sndr_db dnl_lsb inl_lsb missing_codes; do
+            if [ "$(printf '%s\n' "$output" | grep -c -E "^$name_ = -?[0-9]+(\.[0-9]+)?$")" -eq 1 ]; then
+                model_figures=$((model_figures - 1))
+            fi
+        done
+    else
+        model_figures=$(printf '%s\n' "$output" | grep -c -E '^(sndr_db|dnl_lsb|inl_lsb|missing_codes) = ' || true)
+    fi
+    if [ "$exit_code" -ne "$expected_exit" ] || [ "$figures" != "$expected" ] || [ "$model_figures" -ne 0 ]; then
         echo "FAIL $name: exit $exit_code, figures:"
         printf '%s\n' "$figures"
         failures=$((failures + 1))
@@ -54,6 +64,11 @@ $threshold"
 run_case comparator_failed comparator_failed.log 0 "" 1 "held_error_worst_na = 0.808
 reference_na = 514.349"
 run_case no_tables complete.log 0 1 1 "$held
+$threshold
+$reference"
+
+# a comparator table that lacks a pair of decisions stops the model
+FAKE_THREE_THRESHOLDS=1 run_case three_thresholds complete.log 0 "" 1 "$held
 $threshold
 $reference"
 
