@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench transfer crossings model switch noise layout layout-plot test signoff lock clean
+.PHONY: all cosim lint convert bench transfer crossings model plots switch noise layout layout-plot test signoff lock clean
 
 all: cosim
 
@@ -41,8 +41,9 @@ lint:
 	verilator --lint-only -Wall --top-module nanoamp_seq rtl/nanoamp_seq.sv
 
 # main job: the three test currents at typical
-# signoff sim exits non-zero while model_agreement, which convert also feeds, has no value, so the
-# run is judged by the deck's own result lines: three codes and code_error_lsb.
+# signoff sim also judges model_agreement, which convert's post script feeds from the model and which
+# stays unmeasured where the model bench reads no comparator threshold, so the run is judged by the
+# deck's own result lines: three codes and code_error_lsb.
 CONVERT_OUT := build/signoff/convert
 convert: cosim layout
 	@rm -rf $(CONVERT_OUT) && mkdir -p build/signoff
@@ -88,6 +89,15 @@ model: cosim layout
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 -j 3 \
 			--out build/signoff/model_$$corner || status=1; \
 	done; exit $$status
+
+# the datasheet's model curves, from one model bench run at each corner without mismatch
+# signoff sim exits non-zero while sndr misses, so each run is judged by the files the plots read.
+plots: cosim layout
+	mkdir -p build/signoff
+	echo $(MODEL_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c '$(SIGNOFF) sim $(CONFIG) model \
+		--corner {} --samples 0 --out build/signoff/plot_{} > build/signoff/plot_{}.log 2>&1; \
+		test -s build/signoff/plot_{}/spec/model/{}/model_cells.csv || { tail -n 5 build/signoff/plot_{}.log; exit 1; }'
+	python3 doc/plot_datasheet.py $(foreach corner,$(MODEL_CORNERS),build/signoff/plot_$(corner)/spec/model/$(corner))
 
 # sampled and transferred noise of one si_cell at every corner, from .noise, and its settling
 NOISE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot

@@ -2,8 +2,8 @@
 the lowest SNDR, and each corner's held error against current.
 
 usage: python3 doc/plot_datasheet.py RUN_FOLDER...
-Each RUN_FOLDER is one model bench run (spec/model/CORNER of a signoff sim output), named by its
-corner. The PNG files go to doc/.
+Each RUN_FOLDER is one model bench run without mismatch (spec/model/CORNER of a signoff output),
+named by its corner. The PNG files go to doc/.
 """
 import cmath
 import csv
@@ -28,11 +28,12 @@ def codes(path):
 
 
 def figure(folder, name):
+    """A figure that the run printed once, or None where it printed none."""
     with open(os.path.join(folder, "command.log")) as handle:
         found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.MULTILINE)
-    if len(found) != 1:
+    if len(found) > 1:
         sys.exit(f"{folder}: {len(found)} values of {name}")
-    return float(found[0])
+    return float(found[0]) if found else None
 
 
 def linearity(ramp):
@@ -81,8 +82,11 @@ def main(folders):
     fig.tight_layout()
     fig.savefig("doc/model_linearity_tt.png", dpi=90)
 
-    # spectrum at the corner with the lowest SNDR
-    worst = min(runs, key=lambda corner: figure(runs[corner], "sndr_db"))
+    # spectrum at the corner with the lowest SNDR, among the runs in which the model ran
+    measured = [corner for corner in runs if figure(runs[corner], "sndr_db") is not None]
+    if not measured:
+        sys.exit("no run printed sndr_db")
+    worst = min(measured, key=lambda corner: figure(runs[corner], "sndr_db"))
     levels = spectrum(codes(os.path.join(runs[worst], "sine_codes.txt")))
     frequencies = [k * RATE / SAMPLES / 1e3 for k in range(1, SAMPLES // 2 + 1)]
     fig, axis = plt.subplots(figsize=(6, 3))
@@ -101,7 +105,7 @@ def main(folders):
         with open(os.path.join(folder, "model_cells.csv"), newline="") as handle:
             points = sorted((float(row["sampled_na"]), float(row["error_na"]))
                             for row in csv.DictReader(handle))
-        axis.plot([p[0] for p in points], [p[1] for p in points], marker=".", linewidth=0.6, label=corner)
+        axis.plot([p[0] for p in points], [p[1] for p in points], marker=".", linestyle="none", label=corner)
     axis.set_xlabel("sampled current at the terminal (nA)")
     axis.set_ylabel("held error (nA)")
     axis.grid(alpha=0.3)
