@@ -5,7 +5,7 @@ CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 
-.PHONY: all cosim lint convert bench transfer crossings model switch noise layout layout-plot test signoff lock clean
+.PHONY: all cosim lint convert bench transfer crossings model switch noise flow layout layout-plot test signoff lock clean
 
 all: cosim
 
@@ -103,6 +103,10 @@ noise:
 		echo "== $$bench $$corner"; \
 		grep -E '^[a-z_]+ = ' build/signoff/$${bench}_$$corner/spec/$$bench/$$corner/run.log || status=1; \
 	done; done; exit $$status
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (run folder build/flow)
+flow:
+	benches/flow.sh
 
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold
