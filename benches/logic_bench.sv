@@ -92,6 +92,19 @@ module logic_bench;
         #(CLOCK_NS / 4.0);
     endtask
 
+    // stops the clock for 100 us at the given level, then checks the code of the frame it stopped
+    task automatic stop_clock(input logic level);
+        bit seen;
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        clock_running = 1'b0;
+        #(100000.0);
+        clock_running = 1'b1;
+        next_code(2.0 * FRAME_CLOCKS * CLOCK_NS, seen);
+        check(seen, $sformatf("a code after the clock restarts from %b", level));
+        check(code === 8'(ideal_code(383.0)), $sformatf("code across a stop at %b is %0d", level, code));
+    endtask
+
     real codes_na [9] = '{0.0, 1.0, 3.0, 255.0, 256.0, 341.0, 509.0, 511.0, 600.0};
     int  pulses_before;
     logic [7:0] code_before;
@@ -144,19 +157,9 @@ module logic_bench;
         convert(127.0);
         iin_na = 383.0;
         wait_clocks(10);
-        @(negedge clk) clock_running = 1'b0;
-        #(100000.0);
-        clock_running = 1'b1;
-        next_code(2.0 * FRAME_CLOCKS * CLOCK_NS, seen);
-        check(seen, "a code after the clock restarts low");
-        check(code === 8'(ideal_code(383.0)), $sformatf("code across a stop low is %0d", code));
+        stop_clock(1'b0);
         wait_clocks(12);
-        @(posedge clk) clock_running = 1'b0;
-        #(100000.0);
-        clock_running = 1'b1;
-        next_code(2.0 * FRAME_CLOCKS * CLOCK_NS, seen);
-        check(seen, "a code after the clock restarts high");
-        check(code === 8'(ideal_code(383.0)), $sformatf("code across a stop high is %0d", code));
+        stop_clock(1'b1);
         convert(129.0);
 
         check(unknown_clocks == 0, $sformatf("%0d clocks with an unknown output", unknown_clocks));

@@ -914,6 +914,69 @@ Thresholds from the swing against a direct search
    turn that was the recovery from the reset's kick, and 1.05 to 1.40 nA at ss_cold. So its
    figures can be off by about 2 nA where a kick or a slow turn sets its trip.
 
+Real-number model
+-----------------
+
+model/nanoamp_analog.sv stands in for nanoamp_analog around the sequencer's RTL, unchanged. It
+acts on the sequencer's control vector. When a sampling switch opens, the cell keeps the current
+that its terminal carried under the routing of the phase that just ended (the pin, less what the
+source's 100 MOhm returns, the bus_x copy of C, or A and B less the reference on bus_sum) plus
+its noise. A held cell sources that current plus the held error that the model bench's block
+deck measured for the same cell and source at the same current, interpolated between the deck's
+points. C takes two errors, one for its read 2.5 us after its sample and one for the read
+5 us after it. The comparator decides 1 when the net current into bus_sum reaches the threshold
+that the block deck found after the same two previous decisions, and the reference is the
+deck's sink current. model/parameters.py turns the deck's tables and the two .noise logs into
+one parameter file, and stops on any missing table, column, pair of decisions or figure.
+
+Noise in the model
+   Each sample takes a Gaussian draw of the receiving cell's own noise (noise_sample's hold-node
+   noise less its bias-line share, times gm), one draw of the driver noise for each held cell
+   that drives the bus (noise_transfer's driver share), and one draw of the J line's noise shared
+   by everything on it (noise_transfer's remainder, 0.11 nA at tt). At tt these are 0.81, 0.71
+   and 0.11 nA rms. The reference sink's and the comparator's noise are not in the model.
+
+   Without noise the model gives 49.7 dB at tt against 49.6 dB for an ideal quantiser of the
+   same sine (a scratch run of model/model_bench.sv on the tables of one model bench run at tt,
+   extracted core), so the cells' held errors cost little. With noise it gives CIREF_TT_SNDR
+   over the eight draws at tt (CIREF_RUN), close to the 43.4 dB that the hand estimate under
+   Cell noise gives for the same s and d. The sndr row is therefore set by the cells' noise, and
+   stays on the pending list with the attempts under Cell noise.
+
+Histogram too short for the DNL
+   With 16 conversions a code the ramp gave dnl_lsb = 0.50 at tt with noise, and 0.13 LSB
+   without. A noisy converter's histogram varies from code to code by more than its static
+   DNL, so the ramp now takes 32 conversions a code, which gave 0.38 LSB on the same tables and
+   costs about 10 s of CPU a run in Icarus (scratch runs of model/model_bench.sv on the tables of
+   one model bench run at tt).
+
+Model bench source against convert's
+   The model bench fed A and B through 100 MOhm and 1 pF returned to 0.72 V, and convert through
+   100 MOhm and 5 pF returned to 0.723 V. The pin loss that the model takes from the deck then
+   differed from convert's by about 0.03 nA. The model bench now uses convert's source.
+
+Post script that voids the codes
+   A post script that exits non-zero voids every figure of its deck's run. convert's post script
+   runs the model bench's block decks and the model, and at ss_cold and sf_cold the block decks
+   read no threshold (see Open failures). Exiting 1 there would have voided the codes of
+   codes_corners as well. The script now prints why model_diff_lsb is missing and exits 0, so
+   only model_agreement goes unmeasured there (a scratch configuration with a post of
+   ``exit 1`` on the ref_sink bench showed the voiding).
+
+Model against the transistors
+   At tt the model, without noise and on the block runs of the extracted core, gives every code
+   of the transfer sweep (15 inputs) and of transfer_4 (5 inputs) that the transistors gave,
+   including 126 for 254.5 nA, which the pin's loss costs at tt.
+
+Sequencer flow
+--------------
+
+Yosys's own Verilog reader stops at the size casts in rtl/nanoamp_seq.sv, so the flow's
+configuration selects the slang front end. The kit's fast Liberty stops at 1.95 V and at -40 or
+100 C, so the fast corner is ff at -40 C and 1.95 V, where the registers are fastest. The slow
+corner is ss at -40 C and 1.60 V, which is slower than ss at 100 C in this kit. The worst hold
+path is the pd synchroniser's two flip-flops at the fast corner, 0.16 ns with the 5% derate.
+
 Benches
 -------
 

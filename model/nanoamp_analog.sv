@@ -208,6 +208,12 @@ module nanoamp_analog_model (
         return iin_na + lookup(PIN_LOSS, iin_na);
     endfunction
 
+    // what A or B takes from the pin, or from bus_x while C drives it, with the transfer's noise
+    function automatic real taken(input bit from_pin, input bit from_c);
+        if (from_pin) return pin() + gaussian(sample_noise_na) + line_noise;
+        return (from_c ? held_c() + gaussian(driver_noise_na) : 0.0) + gaussian(sample_noise_na) + line_noise;
+    endfunction
+
     // net current into bus_sum from the cells routed to it and the reference
     function automatic real bus_sum(input logic [22:0] routing);
         real net;
@@ -227,25 +233,13 @@ module nanoamp_analog_model (
             line_noise = gaussian(line_noise_na);
 
         if (last[SAMPLE_A] && !ctl[SAMPLE_A]) begin
-            if (last[A_IN]) begin
-                a_sampled = pin() + gaussian(sample_noise_na) + line_noise;
-                a_from_pin = 1;
-            end else begin
-                a_sampled = (last[A_X] && last[C_X] ? held_c() + gaussian(driver_noise_na) : 0.0)
-                            + gaussian(sample_noise_na) + line_noise;
-                a_from_pin = 0;
-            end
+            a_sampled = taken(last[A_IN], last[A_X] && last[C_X]);
+            a_from_pin = last[A_IN];
         end
 
         if (last[SAMPLE_B] && !ctl[SAMPLE_B]) begin
-            if (last[B_IN]) begin
-                b_sampled = pin() + gaussian(sample_noise_na) + line_noise;
-                b_from_pin = 1;
-            end else begin
-                b_sampled = (last[B_X] && last[C_X] ? held_c() + gaussian(driver_noise_na) : 0.0)
-                            + gaussian(sample_noise_na) + line_noise;
-                b_from_pin = 0;
-            end
+            b_sampled = taken(last[B_IN], last[B_X] && last[C_X]);
+            b_from_pin = last[B_IN];
         end
 
         // C's read count moves on once A has taken its first copy
