@@ -104,13 +104,237 @@ the sequencer where it is. The model's logic bench checks each of these (see Res
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one .ci/run on a clean clone of commit f14a4ae. The core (cells A,
+B, C and the comparator) is simulated from its Magic extraction wherever a bench holds it, with
+every other block as transistors from its schematic, and "Source" says which. Model figures come
+from the SystemVerilog model of model/nanoamp_analog.sv, which takes its held errors, thresholds and
+reference from block runs of the extracted core at the same corner and draw, and its noise from
+.noise runs of the cell's schematic, an estimate because ngspice has no periodic noise analysis.
+Margin is the distance from the worst corner to the limit. Active power leaves out the
+sequencer, and power-down current the input current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Limit
+     - Worst
+     - Margin
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - code error for 341, 3 and 509 nA, typical (LSB)
+     - extracted core
+     - 0
+     - 0
+     - 0
+     - 0 (170, 1, 254)
+     -
+     -
+     -
+     -
+   * - code error for 341, 3 and 509 nA (LSB)
+     - extracted core
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1 (169, 1, 253)
+     - 1 (170, 1, 253)
+     - 0
+   * - held-current error, 2 to 1024 nA, 10 us (nA)
+     - extracted core
+     - 1
+     - 0.759
+     - 0.241
+     - 0.313
+     - 0.451
+     - 0.235
+     - 0.703
+     - 0.759
+   * - doubling error, 2 to 512 nA (nA)
+     - extracted core
+     - 3
+     - 1.062
+     - 1.938
+     - 0.160
+     - 1.062
+     - 0.088
+     - 0.515
+     - 1.046
+   * - sampling loop phase margin (deg)
+     - cell schematic
+     - at least 45
+     - 68.1
+     - 23.1
+     - 91.4
+     - 68.1
+     - 91.5
+     - 91.1
+     - 90.5
+   * - bias start-up to 1% (us)
+     - schematic
+     - 50
+     - 31.3
+     - 18.7
+     - 10.7
+     - 31.3
+     - 9.1
+     - 20.6
+     - 13.3
+   * - first good code after pd release (us)
+     - extracted core
+     - 200
+     - 156.3
+     - 43.7
+     - 156.3
+     - 156.3
+     - 156.3
+     - 156.3
+     - 156.3
+   * - first good code after a 100 us supply ramp (us)
+     - extracted core
+     - 200
+     - 156.3
+     - 43.7
+     - 156.3
+     - 156.3
+     - 156.3
+     - 156.3
+     - 156.3
+   * - active power at 256 nA, 1.8 V (uW)
+     - extracted core
+     - 70
+     - 40.2
+     - 29.8
+     - 40.2
+     -
+     -
+     -
+     -
+   * - power-down current, 1.8 V (nA)
+     - extracted core
+     - 100
+     - 5.4
+     - 94.6
+     - 5.4
+     -
+     -
+     -
+     -
+   * - model codes against transistor codes (LSB)
+     - model
+     - 1
+     - 0 where measured
+     - open
+     - 0
+     - not run
+     - 0
+     - not run
+     - 0
+   * - SNDR, -0.2 dBFS sine, 2048 samples, worst of eight draws (dB)
+     - model
+     - at least 44
+     - 42.85
+     - -1.15, open
+     - 43.20
+     - not run
+     - 43.08
+     - 42.85 (5 draws)
+     - 43.44
+   * - DNL without mismatch (LSB, stretch)
+     - model
+     - 0.5
+     - 0.34
+     - 0.16
+     - 0.34
+     -
+     -
+     -
+     -
+   * - missing codes, every draw (stretch)
+     - model
+     - 0
+     - 0
+     - 0
+     - 0
+     - not run
+     - 0
+     - 0 (5 draws)
+     - 0
+   * - sequencer bench failures
+     - RTL in Icarus, ideal model
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - unknown outputs after reset
+     - RTL in Icarus
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - router violations of the sequencer
+     - OpenROAD flow, sky130hd
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - setup slack, slow and fast, 5% derate (ns)
+     - OpenROAD flow, sky130hd
+     - at least 0
+     - 248.69
+     - 248.69
+     - 248.69
+     -
+     -
+     -
+     -
+   * - hold slack, slow and fast, 5% derate (ns)
+     - OpenROAD flow, sky130hd
+     - at least 0
+     - 0.162
+     - 0.162
+     - 0.162
+     -
+     -
+     -
+     -
+
+The timing rows are worst over the flow's own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners and sit in the tt column. The kit has no 2.0 V or 85 C fast view. The
+flow's report gives the sequencer 2.44 uW at tt with OpenSTA's default activity, to be added to
+the active power above. In the model, INL stays within 0.36 LSB at tt without mismatch and within
+1.11 LSB over every draw, and the model gives the transistors' codes for all 20 inputs of the
+transfer sweep at tt. Over the eight draws the reference sinks 505.3 to 518.2 nA, an untrimmed
+gain error of -1.3% to +1.2%, which the model's SNDR runs carry.
+
+The three codes at each corner and the convert bench's other figures are in the results. convert
+counts no wrong decision at any corner. The core takes 16,504 um² and passes DRC and LVS.
 
 Curves
 ------
 
 The plots are generated by ``make plots`` (doc/plot_datasheet.py), which runs the model bench at
-each corner without mismatch. PLOTS_RUN
+each corner without mismatch on the extracted core. The copies in doc/ were made at commit
+7301048. The model ran at tt, ff_hot and fs_hot. At ss_cold and sf_cold the bench read no
+comparator threshold, so those corners appear in the held-error plot only.
 
 .. figure:: model_linearity_tt.png
 
@@ -133,4 +357,18 @@ each corner without mismatch. PLOTS_RUN
 What is open
 ------------
 
-OPEN_ITEMS
+Each item below stands in signoff/pending with its reason and figures.
+
+- The SNDR row (44 dB) is out of reach with the cells as sized. The model gives 42.85 to 43.92 dB
+  wherever it runs, and 49.7 dB at tt without noise, so the cells' sampled and driver noise sets
+  it. The attempts are in the design notes (Cell noise).
+- At ss_cold, and on three of the eight draws at sf_cold, the model bench reads no comparator
+  threshold, because the trips read on two of its tests differ by more than it allows. The model
+  does not run there, so the SNDR and the agreement with the transistors are not measured at
+  those corners.
+- No planted circuit fault moves a figure of the model, because neither row that the model feeds
+  passes yet.
+- The input error at tt is 0.666 nA against an aim of 0.5 nA, mostly the pin's loss through the
+  source's 100 MOhm. It costs one code for 254.5 nA at tt (126 for 127).
+- The comparator bench drives its tests through 10 GOhm and 1 pF, not the specification's
+  source.

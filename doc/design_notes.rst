@@ -390,8 +390,23 @@ Why 45 dB is out of reach in the cell
    same residue. Neither was tried here.
 
    The best estimate is therefore 43.1 dB at sf_cold for the resized cell, under the 44 dB of the
-   specification's sndr row and the 45 dB aimed at. The sndr row itself is judged on the model,
-   which is not built yet.
+   specification's sndr row and the 45 dB aimed at. The model, which takes s and d from the same
+   .noise decks at each corner and draw, gives 42.85 to 43.92 dB over the 30 runs in which it ran
+   (.ci/run at commit f14a4ae, see the results).
+
+J units with source degeneration, by hand
+   At tt the two J units give 44.3 uV of the hold node's 80.3 uV, about 30% of the noise power
+   (noise_sample, commit c3d26a0). A resistor R in each unit's source cuts the unit's channel noise
+   current by (1 + gm R)² in power and adds the resistor's own, so the unit's output noise power
+   goes from 4kT γ gm to 4kT gm (γ + gm R) / (1 + gm R)². Each unit carries about 0.77 uA at
+   roughly 10 uS, and the J source with its cascode already leaves the terminal window's upper
+   edge at about 1.15 V at 1.6 V and -40 C. With gm R = 1 (100 kOhm, 77 mV) the units' noise power
+   falls to 62% of what it is, the hold node's total to about 89%, and the SNDR rises by about
+   0.5 dB, while the window's upper edge falls by 77 mV. gm R = 3 would need 230 mV of headroom,
+   which the window does not have at 1.6 V. The bias generator's diode would need the same
+   resistors so that J keeps its value, and the drawn core's common-centroid J row would have to
+   take them. Half a dB does not close the 1.15 dB between the worst run (42.85 dB) and the row,
+   so the change was not made.
 
 Reference and bias
 ------------------
@@ -938,10 +953,10 @@ Noise in the model
 
    Without noise the model gives 49.7 dB at tt against 49.6 dB for an ideal quantiser of the
    same sine (a scratch run of model/model_bench.sv on the tables of one model bench run at tt,
-   extracted core), so the cells' held errors cost little. With noise it gives CIREF_TT_SNDR
-   over the eight draws at tt (CIREF_RUN), close to the 43.4 dB that the hand estimate under
-   Cell noise gives for the same s and d. The sndr row is therefore set by the cells' noise, and
-   stays on the pending list with the attempts under Cell noise.
+   extracted core), so the cells' held errors cost little. With noise it gives 43.20 to 43.49 dB
+   over the eight draws at tt (.ci/run at commit f14a4ae), close to the 43.4 dB that the hand
+   estimate under Cell noise gives for the same s and d. The sndr row is therefore set by the
+   cells' noise, and stays on the pending list with the attempts under Cell noise.
 
 Histogram too short for the DNL
    With 16 conversions a code the ramp gave dnl_lsb = 0.50 at tt with noise, and 0.13 LSB
@@ -1101,6 +1116,11 @@ Model bench run time
    with no other run of ours beside it. The .spiceinit that signoff sim writes sets ngbehavior=hsa,
    and a scratch copy of one deck spent 97 s in matrix loads with that line against 77 s without it,
    side by side, for about the same number of iterations.
+
+   With the model built, a run adds two .noise decks (about 3 s) and the model on the sine and
+   the ramp (15.8 s in the bench's own test). In the .ci/run at commit f14a4ae the block deck took
+   46 to 73 s of CPU, so a run takes at most about 91 s, and the whole .ci/run took 117 CPU
+   minutes.
 
 Reference current under mismatch
    Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the

@@ -1065,6 +1065,154 @@ The thresholds are the bench's own reading, which a direct search on the schemat
 about 2 nA off where a kick or a slow turn sets its trip (design notes, Thresholds from the swing
 against a direct search).
 
+Real-number model in the .ci/run at commit f14a4ae
+--------------------------------------------------
+
+The .ci/run on a clean clone of commit f14a4ae ran the model bench at the five corners, eight
+mismatch draws each and one run without mismatch at tt, on the extracted core. After its block
+deck and two .noise decks, each run converts the -0.2 dBFS sine and the ramp in
+model/model_bench.sv and measures them with model/measure.py. Each entry is sndr_db in dB,
+dnl_lsb and inl_lsb in LSB, and missing_codes. The noise in every figure is an estimate from
+.noise. "not run" marks a run whose block deck read no comparator threshold, so the model was
+not run (model_thresholds in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - none
+     - 43.41, 0.34, 0.36, 0
+     -
+     -
+     -
+     -
+   * - 1
+     - 43.49, 0.40, 0.30, 0
+     - not run
+     - 43.48, 0.37, 0.34, 0
+     - 43.24, 0.34, 0.25, 0
+     - 43.78, 0.40, 0.43, 0
+   * - 2
+     - 43.25, 0.43, 0.36, 0
+     - not run
+     - 43.25, 0.35, 0.25, 0
+     - 42.85, 0.50, 0.48, 0
+     - 43.62, 0.35, 0.44, 0
+   * - 3
+     - 43.48, 0.37, 0.31, 0
+     - not run
+     - 43.34, 0.47, 0.40, 0
+     - 43.12, 1.12, 1.11, 0
+     - 43.92, 0.37, 0.40, 0
+   * - 4
+     - 43.44, 0.41, 0.34, 0
+     - not run
+     - 43.31, 0.35, 0.32, 0
+     - 42.98, 0.50, 0.55, 0
+     - 43.61, 0.38, 0.34, 0
+   * - 5
+     - 43.37, 0.40, 0.34, 0
+     - not run
+     - 43.28, 0.47, 0.36, 0
+     - not run
+     - 43.84, 0.46, 0.48, 0
+   * - 6
+     - 43.23, 0.46, 0.45, 0
+     - not run
+     - 43.20, 0.46, 0.42, 0
+     - not run
+     - 43.88, 0.37, 0.44, 0
+   * - 7
+     - 43.41, 0.38, 0.29, 0
+     - not run
+     - 43.41, 0.46, 0.31, 0
+     - 43.11, 0.47, 0.37, 0
+     - 43.85, 0.38, 0.44, 0
+   * - 8
+     - 43.20, 0.30, 0.31, 0
+     - not run
+     - 43.08, 0.38, 0.33, 0
+     - not run
+     - 43.44, 0.35, 0.48, 0
+
+The SNDR lies between 42.85 dB (sf_cold, draw 2) and 43.92 dB (fs_hot, draw 3) over the 30 runs
+in which the model ran, against the sndr row's 44 dB. No run misses a code. The largest DNL,
+1.12 LSB, comes with the largest threshold, 4.52 nA after a pair of decisions at sf_cold (draw
+3), and every other run stays within 0.50 LSB. The block decks of the same runs, now with a
+5 pF input source, give 0.334 to 0.882 nA of held error over every draw and 505.3 to 518.2 nA of
+reference. ngspice took 46 to 73 s of CPU a run for the block deck (2343 s for the 41 runs). The
+rest of a run took 15.8 s of CPU in the model bench's own test, which runs it on stored tables
+with the .noise decks stubbed, and the two .noise decks about 3 s at tt.
+
+Model against the transistors
+-----------------------------
+
+convert's post script runs the model bench's block deck and .noise decks at convert's own corner,
+without mismatch, and the model without noise on convert's three inputs. In the .ci/run at
+commit f14a4ae:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (341, 3, 509 nA)
+     - Model
+     - model_diff_lsb
+   * - tt
+     - 170, 1, 254
+     - 170, 1, 254
+     - 0
+   * - ss_cold
+     - 170, 1, 254
+     - not run
+     - not printed
+   * - ff_hot
+     - 169, 1, 253
+     - 169, 1, 253
+     - 0
+   * - sf_cold
+     - 170, 1, 253
+     - not run
+     - not printed
+   * - fs_hot
+     - 170, 1, 254
+     - 170, 1, 254
+     - 0
+
+At ss_cold and sf_cold the block deck read no comparator threshold, so the model was not run and
+model_agreement stays open. The model also reproduces both 1 LSB misses at ff_hot.
+
+The model at tt, without noise and on the tables of one model bench run at tt on the extracted
+core (``signoff sim signoff/nanoamp.toml model --corner tt``, commit 3550c88's tree), converted the
+15 inputs of the transfer sweep and the 5 of transfer_4 in one sequence. It gave every code that
+the transistors gave at tt in the two tables above, 126 for 254.5 nA included, so there is no
+disagreement to record at tt. At ss_cold the model bench reads no threshold without mismatch, so
+the model could not be compared with the sweep there.
+
+Sequencer bench and flow
+------------------------
+
+In the same run the logic bench (benches/logic.sh) ran the reset test, with no unknown output in
+164 samples, and the self-checking bench around the ideal model, with 0 failures in 41 checks.
+The bench converts 0, 1, 3, 255, 256, 341, 509, 511 and 600 nA, puts pd up in the middle of a
+conversion, resets in the middle of one, and stops the clock for 100 us low and then high. The
+first code came 157.5 us after pd was released. The sign-off's fault check applied the planted
+patch that registers each decision one clock late and saw logic_bench fail; a scratch run of the
+patched copy fails 15 of the 41 checks.
+
+The flow bench took the sequencer through the stock OpenROAD flow on sky130hd in 136 s of wall
+time (153 s of user CPU) with 0 router violations. With a 5% derate the worst setup slack is
+248.69 ns, set by the 250 ns limit on the asynchronous inputs, and the worst hold slack 0.162 ns,
+between the pd synchroniser's flip-flops at the fast corner (ff, -40 C, 1.95 V). The flow's
+report gives the sequencer 2.44 uW at tt and 1.8 V with OpenSTA's default activity (the clock at
+400 kHz and every other input 0.1 transitions a clock), beside the 40.2 uW of the analog side in
+the active_power row.
+
 Sign-off time
 -------------
 
@@ -1127,6 +1275,15 @@ took 805 s, 108 s for the core's own configuration and 697 s for signoff/nanoamp
 bench's 41 runs took 2654 s of CPU as model.sh prints it (49 to 82 s a run), against 5561 s at
 commit 5b97a6a, although its input phases now last three clocks and each run simulates 182.5 us
 instead of 122.5 us. Why it takes less CPU than then was not traced.
+
+One .ci/run on a clean clone of commit f14a4ae, with an empty HOME on the eight-core machine,
+took 1084 s of wall time (18 min 4 s) and 7024 s of CPU (117 CPU minutes). A few short Icarus
+runs and edits of ours shared the machine while it ran. The sign-off took 1031 s, 130 s for the
+core's own configuration and 901 s for signoff/nanoamp.toml, whose spec check took 886 s and its
+two planted faults 13 s. The model bench was again the largest in CPU: 41 runs, 2343 s in the
+block decks and about 18 s a run for the .noise decks and the model. The longest single runs were
+convert's, 294 to 309 s each, about 60 s of which is the post script's block decks, then the flow
+at 138 s.
 
 Cell noise and the resized cell
 -------------------------------

@@ -40,13 +40,17 @@ and passes DRC in the kit's KLayout deck and Magic's full rules, with an LVS mat
 of the three cells are drawn as one common-centroid row of w=1 um units. Every bench that
 instantiates the core simulates its extracted netlist, with every other block as transistors from
 its schematic, which is why signoff/nanoamp.toml reports those rows as met on the schematic. The
-loop bench breaks the cell open and runs its schematic. The figures are from one whole run of
-`.ci/run` on a clean clone of commit 1f4bb61 (both sign-off configurations). Margin is the distance
-from the worst corner to the limit. Rows that miss stand in `signoff/pending` with their reasons.
-Active power leaves out the sequencer, which runs as RTL in d_cosim, and power-down current leaves
-out the input current.
+loop bench breaks the cell open and runs its schematic. The model rows come from the
+SystemVerilog real-number model (`model/nanoamp_analog.sv`) around the sequencer's RTL, with its
+held errors, thresholds and reference from block runs of the extracted core at the same corner and
+draw, and its noise from .noise, an estimate. The figures are from one whole run of `.ci/run` on
+a clean clone of commit f14a4ae (both sign-off configurations), and `doc/datasheet.rst` gives
+the same table with the pins, timing and curves. Margin is the distance from the worst corner to
+the limit. Rows that miss stand in `signoff/pending` with their reasons. Active power leaves out
+the sequencer, which runs as RTL in d_cosim (2.44 uW at tt from the flow's report), and
+power-down current leaves out the input current.
 
-| Row | Netlist | Limit | Worst | Margin | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| Row | Source | Limit | Worst | Margin | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | codes_typical (LSB, 341, 3, 509 nA) | extracted core | 0 | 0 (tt) | 0 | 0 (170, 1, 254) | | | | |
 | codes_corners (LSB) | extracted core | 2 | 1 (ff_hot, sf_cold) | 1 | 0 | 0 | 1 (169, 1, 253) | 1 (170, 1, 253) | 0 |
@@ -59,23 +63,34 @@ out the input current.
 | wake_from_supply_ramp (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
 | active_power at 256 nA (uW) | extracted core | 70 | 40.2 (tt) | 29.8 | 40.2 | | | | |
 | power_down_current (nA) | extracted core | 100 | 5.4 (tt) | 94.6 | 5.4 | | | | |
+| model_agreement (LSB) | model | 1 | 0 where run | open | 0 | not run | 0 | not run | 0 |
+| sndr, worst of 8 draws (dB) | model | at least 44 | 42.85 (sf_cold) | -1.15, open | 43.20 | not run | 43.08 | 42.85 (5 draws) | 43.44 |
+| dnl_typical (LSB, stretch) | model | 0.5 | 0.34 (tt) | 0.16 | 0.34 | | | | |
+| no_missing_codes (stretch) | model | 0 | 0 | 0 | 0 | not run | 0 | 0 (5 draws) | 0 |
+| logic_bench (failures) | RTL in Icarus, ideal model | 0 | 0 | 0 | 0 | | | | |
 | logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | 0 | 0 | | | | |
+| flow_routed (violations) | OpenROAD, sky130hd | 0 | 0 | 0 | 0 | | | | |
+| flow_setup_slack (ns, slow and fast, 5% derate) | OpenROAD, sky130hd | at least 0 | 248.69 | 248.69 | 248.69 | | | | |
+| flow_hold_slack (ns, slow and fast, 5% derate) | OpenROAD, sky130hd | at least 0 | 0.162 | 0.162 | 0.162 | | | | |
 
 In the same run convert counts no wrong decision and no unknown decision edge at any corner. The
 drawn core passes its own configuration (SIGNOFF PASS), and its planted layout fault, a hold node
-trunk stopped short so that every hold capacitor floats, is caught. The core takes 16,504 um2.
+trunk stopped short so that every hold capacitor floats, is caught. The sign-off of
+signoff/nanoamp.toml also catches its two planted faults: a bias generator timer capacitor drawn a
+tenth of its width (bias_startup) and a sequencer that registers each decision one clock late
+(logic_bench). The core takes 16,504 um2.
 
-The model bench runs in every sign-off for the sndr row's 8 draws at five corners. Over every draw
-the cells hold within 0.29 to 0.88 nA, and the reference sinks 505.3 to 518.2 nA. The comparator's
-threshold comes out on 30 of the 41 runs, within 1 nA at tt, ff_hot and fs_hot, 2.1 to 4.6 nA
-at sf_cold and on none at ss_cold, which stays open in `signoff/pending`. From .noise, one cell's
-noise puts the -0.2 dBFS sine at about 43.1 dB at sf_cold before mismatch and distortion, against
-the sndr row's 44 dB (`make noise`). The real-number model, the SNDR measurement, the sequencer's
-self-checking bench and its flow are not built, so model_agreement, sndr, logic_bench and the flow
-rows are open. The whole .ci/run took 13 min 47 s of wall time and 97 CPU minutes on 8 cores, and
-the sign-off 805 s, with the model bench (41 runs, 44 CPU minutes) the largest. The per-corner
-detail, the transfer sweep, the crossings of the specification's ranges and the comparator bench
-are in `doc/results.rst`.
+The model gives the transistors' codes at tt, ff_hot and fs_hot, the 1 LSB misses at ff_hot
+included, and all 20 codes of the transfer sweep at tt. Its SNDR lies between 42.85 and
+43.92 dB wherever it runs, against the sndr row's 44 dB, and 49.7 dB at tt without noise, so the
+cells' noise from .noise sets the figure, which stays open as out of reach with its attempts in
+the design notes. At ss_cold and on three draws at sf_cold the model bench reads no comparator
+threshold, so the model does not run there and model_agreement is open at those two corners.
+No planted circuit fault moves a model figure yet, because neither row that the model feeds
+passes. The whole .ci/run took 18 min 4 s of wall time and 117 CPU minutes on 8 cores, and the
+sign-off 1031 s, with the model bench (41 runs, about 51 CPU minutes) the largest and convert the
+longest single run (about 300 s). The per-corner detail, each model run, the transfer sweep, the
+crossings of the specification's ranges and the comparator bench are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
 
@@ -105,9 +120,9 @@ input 509 nA code 11111110 (254) ideal 254
 ```
 
 The target ends with status 0 once all three codes have come out, whatever they read, and fails
-when any is missing. The codes are judged by the sign-off. `signoff sim` itself exits non-zero
-until model_agreement is measured, because convert feeds that row too, so its report is kept in
-`build/signoff/convert.log` and not shown.
+when any is missing. The codes are judged by the sign-off. convert's post script then runs the
+model bench's block decks and the model on the same inputs for model_agreement, and the report
+of `signoff sim` is kept in `build/signoff/convert.log`.
 
 Run the project's tests and the whole sign-off, then print what is still open:
 
@@ -116,16 +131,19 @@ make test
 ```
 
 The tests run before the sign-off. Besides the sequencer's own testbench and the model bench's
-measures, they run the sequencer in Icarus and fail when the model bench's deck sets any control
-otherwise than the sequencer in any clock, and they check that two planted deck faults (two
-controls swapped in one phase, and one-clock input phases) are caught.
+measures and script, they run the sequencer in Icarus and fail when the model bench's deck sets
+any control otherwise than the sequencer in any clock, they check that two planted deck faults
+(two controls swapped in one phase, and one-clock input phases) are caught, and they check the
+SNDR and code-density measurement (`model/measure.py`) on records with known answers.
 
 `.ci/run` installs the Debian packages that the build uses and then runs the same steps from a
 clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner. `make layout`
 draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
 `make crossings` and `make noise`, which prints one cell's sampled noise and the noise that a
-held cell hands on, from .noise, at the five corners. `make model` runs the model bench at the five corners, eight mismatch draws each,
-as the sign-off does.
+held cell hands on, from .noise, at the five corners. `make model` runs the model bench at the
+five corners, eight mismatch draws each, as the sign-off does, `make plots` redraws the
+datasheet's model curves, and `make flow` takes the sequencer through the stock OpenROAD flow
+(about 3 minutes) and prints its violations, slacks and power.
 
 ## Repository
 
@@ -133,8 +151,10 @@ as the sign-off does.
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the model bench and the sequencer's reset test |
+| model/ | the real-number model, its bench, its parameter file writer and the SNDR and code-density measurement |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice testbenches, the model bench, the sequencer's reset test and self-checking bench, and the flow script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the sequencer's testbenches |
+| tests/ | the project's tests and their cases, the planted faults among them |
 | layout/ | the core's layout script and its picture's generator |
-| doc/ | design review, design notes, results and the layout picture |
+| doc/ | datasheet, design review, design notes, results, the plots and their generator |
