@@ -104,6 +104,6 @@ fi
 seed=${SIGNOFF_SEED:-1}
 run_model sine +seed=$((seed * 2))
 run_model ramp +seed=$((seed * 2 + 1))
-echo "sndr_db rests on the cells' noise from .noise, an estimate, since ngspice has no periodic noise analysis"
+echo "The SNDR rests on the cells' noise from .noise, an estimate, since ngspice has no periodic noise analysis"
 python3 model/measure.py sine "$work/sine_codes.txt"
 python3 model/measure.py ramp "$work/ramp_codes.txt"

@@ -97,9 +97,11 @@ crossings of the specification's ranges and the comparator bench are in `doc/res
 ## Getting started
 
 The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
-the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required: the test command
-ends in `signoff run`, and only a run whose last line reads SIGNOFF PASS is signed off. A run that
-ends SIGNOFF OPEN still has rows on `signoff/pending`.
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required:
+the test command ends in `signoff run`, and only a run whose last line reads SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN still has rows on `signoff/pending`. `make plots` also
+needs Python's matplotlib.
 
 Convert the three test currents at typical and print the codes:
 
@@ -108,9 +110,9 @@ make convert
 ```
 
 This runs the convert bench at tt on the extracted core and prints each input current with its
-code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit c53f5c9
+code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit ae81a11
 with an empty HOME (`env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT make convert`) it took
-4 min 42 s, builds included, and printed:
+5 min 14 s, builds and the model comparison included, and printed:
 
 ```
 converting 341, 3 and 509 nA at tt, which takes several minutes (log in build/signoff/convert.log)
