@@ -1285,6 +1285,13 @@ block decks and about 18 s a run for the .noise decks and the model. The longest
 convert's, 294 to 309 s each, about 60 s of which is the post script's block decks, then the flow
 at 138 s.
 
+A second .ci/run, on a clean clone of commit 516b5be (the documents and one printed line changed),
+with an empty HOME, no FLOW_HOME set and nothing else of ours running, exited 0 after 965 s of
+wall time (16 min 5 s) and 6320 s of CPU (105 CPU minutes). The sign-off took 921 s, 98 s for the
+core's configuration and 823 s for signoff/nanoamp.toml. Every row's figures, the model's SNDR
+range and the three model_diff_lsb values equal those of the run at commit f14a4ae, and the
+model bench's block decks took 2132 s of CPU.
+
 Cell noise and the resized cell
 -------------------------------
 

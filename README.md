@@ -89,7 +89,8 @@ threshold, so the model does not run there and model_agreement is open at those 
 No planted circuit fault moves a model figure yet, because neither row that the model feeds
 passes. The whole .ci/run took 18 min 4 s of wall time and 117 CPU minutes on 8 cores, and the
 sign-off 1031 s, with the model bench (41 runs, about 51 CPU minutes) the largest and convert the
-longest single run (about 300 s). The per-corner detail, each model run, the transfer sweep, the
+longest single run (about 300 s). A second run at commit 516b5be, with nothing else running, gave
+the same figures in 16 min 5 s and 105 CPU minutes. The per-corner detail, each model run, the transfer sweep, the
 crossings of the specification's ranges and the comparator bench are in `doc/results.rst`.
 
 ![nanoamp_core layout](doc/nanoamp_core_layout.png)
