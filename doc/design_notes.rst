@@ -1176,3 +1176,15 @@ Comparator threshold on the extracted core
    The fix that these point to is a first stage whose zero settles within a few tens of
    nanoseconds at 1.6 V and -40 C without a change of its operating point between reset and
    compare, and a bus step at the start of P3 under 0.5 mV. Neither is built.
+
+   A scratch copy of the bench's measures that prints each test's readings, run on the block
+   deck of ss_cold draw 1 from the .ci/run at commit 516b5be, shows what the check sees there.
+   Both tests that decide 1 turn late: the one at +11.6 nA turns with the swing at 7.04 mV
+   (history 01), the one at +5.9 nA at 5.42 mV (history 10), and the check allows the two trips
+   1 mV apart. Their swings rise at about 10 and 5 mV/us, and a single trip of about 3.7 mV seen
+   through about 0.33 us of comparator delay gives both turns. The bench reads a trip at the
+   instant cmp turns and takes no delay, which holds at tt, where the comparator is fast and
+   few tests turn late. A reading that fits the comparator's delay from the turns, and takes
+   each test's swing that much before the decision edge, might give a consistent threshold at
+   the cold corners, but it would need checking against a direct search at every corner first,
+   and was not built.
