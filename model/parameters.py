@@ -73,8 +73,11 @@ def main(cells, comparator, reference, sample_log, transfer_log):
     if len(seen) != 4:
         fail(f"{comparator} has thresholds after {len(seen)} of the four pairs of decisions")
 
-    with open(reference) as handle:
-        found = re.findall(rf"^reference_na,({NUMBER})$", handle.read(), re.MULTILINE)
+    try:
+        with open(reference) as handle:
+            found = re.findall(rf"^reference_na,({NUMBER})$", handle.read(), re.MULTILINE)
+    except OSError as error:
+        fail(f"cannot read {reference}: {error}")
     if len(found) != 1:
         fail(f"{reference} holds {len(found)} reference currents, not one")
     lines.append(f"reference {number(found[0], reference):.6g}")
