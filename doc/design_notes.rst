@@ -1181,10 +1181,11 @@ Comparator threshold on the extracted core
    deck of ss_cold draw 1 from the .ci/run at commit 516b5be, shows what the check sees there.
    Both tests that decide 1 turn late: the one at +11.6 nA turns with the swing at 7.04 mV
    (history 01), the one at +5.9 nA at 5.42 mV (history 10), and the check allows the two trips
-   1 mV apart. Their swings rise at about 10 and 5 mV/us, and a single trip of about 3.7 mV seen
-   through about 0.33 us of comparator delay gives both turns. The bench reads a trip at the
-   instant cmp turns and takes no delay, which holds at tt, where the comparator is fast and
-   few tests turn late. A reading that fits the comparator's delay from the turns, and takes
-   each test's swing that much before the decision edge, might give a consistent threshold at
-   the cold corners, but it would need checking against a direct search at every corner first,
-   and was not built.
+   1 mV apart. Their swings rise at about 10 and 5 mV/us, so a single trip of about 3.7 mV seen
+   through about 0.33 us of comparator delay would give both turns. Two turns are two equations
+   for those two unknowns, so they fit exactly and do not test the idea: the delay is a guess
+   that no run has shown. The bench reads a trip at the instant cmp turns and takes no delay. A
+   reading that fits the comparator's delay from the turns, and takes each test's swing that
+   much before the decision edge, might give a consistent threshold at the cold corners, but the
+   delay would first have to be shown (for example on a test with three or more late turns) and
+   the reading checked against a direct search at every corner. It was not built.
