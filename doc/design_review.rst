@@ -281,9 +281,9 @@ The table keeps each case as it was found, the repair, and what covers it now.
    * - S2
      - The reference sinks 505.3 to 518.2 nA over the eight draws, a gain error of up to 1.3%.
      - medium
-     - No circuit change. The model takes each draw's reference, and the datasheet will state the
-       untrimmed gain error.
-     - model bench (reference_na)
+     - No circuit change. The model takes each draw's reference, and the datasheet states the
+       untrimmed gain error (-1.3% to +1.2%).
+     - model bench (reference_na); the datasheet's results
    * - S3
      - The model bench read 1.196 to 1.375 nA of held error at fs_hot on every draw.
      - medium
@@ -315,7 +315,8 @@ The table keeps each case as it was found, the repair, and what covers it now.
        memory cascode and booster and a 26 um hold capacitor bring the estimate to 43.1 dB at
        sf_cold, the worst corner. A larger capacitor leaves too much of each step unsettled in
        one clock, so 45 dB is out of reach for the cell alone (design notes, Cell noise).
-     - make noise; the model's sndr row once the model exists
+     - make noise; the model bench's sndr row, 42.85 to 43.92 dB in the .ci/run at commit
+       f14a4ae and on signoff/pending
 
 Review of the comparator's zero repair
 --------------------------------------
