@@ -131,7 +131,8 @@ def input_source(rows, ends, cell):
 
 def control(rows, ends, table, root):
     """Control section: the sequence as vectors, then the measures."""
-    lines = [".control", f"let cycles = {len(rows)}", f'set tabledir = "{table}"']
+    # setcs keeps the folder's case, which set would lower, so tables reach a folder with capitals
+    lines = [".control", f"let cycles = {len(rows)}", f'setcs tabledir = "{table}"']
     for phase in (1, 2, 3, 4):
         values = " ".join(f"{cycle[phase - 1]:.9g}" for cycle in ends)
         lines.append(f"compose p{phase}_end values {values}")

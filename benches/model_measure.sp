@@ -212,7 +212,7 @@ while k < cycles
 end
 
 * held errors, current out of each terminal
-set cells = "$tabledir/model_cells.csv"
+setcs cells = "$tabledir/model_cells.csv"
 echo "cell,source,previous_p3,hold_us,nominal_na,sampled_na,held_na,error_na" > $cells
 let worst_error = 0
 let k = 0
@@ -374,7 +374,7 @@ end
 * The comparator's input moves in proportion to the net current into bus_sum by the decision
 * edge, so each test's own swing, less the trip, gives how far its net current lies from the
 * threshold. Thresholds are on the net current into bus_sum from A, B and the reference.
-set thresholds = "$tabledir/model_comparator.csv"
+setcs thresholds = "$tabledir/model_comparator.csv"
 echo "previous_decisions,threshold_na,uncertainty_na,test_net_na,test_swing_mv,decision" > $thresholds
 let worst_threshold = 0
 let found = 0

@@ -978,6 +978,15 @@ Post script that voids the codes
    only model_agreement goes unmeasured there (a scratch configuration with a post of
    ``exit 1`` on the ref_sink bench showed the voiding).
 
+Tables lost in a folder with capitals
+   A .ci/run in a clone under a mktemp folder (/tmp/tmp.ergg4LX7Db) failed in
+   tests/model_measure_test.py, because the model bench's measures wrote no table. ngspice's
+   ``set`` lowers the case of the value, so the folder that the deck named for its tables did not
+   exist, and every ``echo ... > $cells`` went nowhere. The sign-off's own run folders are lower
+   case, which hid it. The deck now names the folder with ``setcs``, which keeps its case, and the
+   test and a model bench run at tt into /tmp/CapsOut/Run both wrote their tables, with the same
+   figures as the .ci/run at commit f14a4ae.
+
 Model against the transistors
    At tt the model, without noise and on the block runs of the extracted core, gives every code
    of the transfer sweep (15 inputs) and of transfer_4 (5 inputs) that the transistors gave,
