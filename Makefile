@@ -4,10 +4,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nanoamp.toml
 COSIM := build/cosim/nanoamp_cosim.so
 RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
+MODEL_SIM := build/model/model_bench
+MODEL_SOURCES := model/model_bench.sv rtl/nanoamp_seq.sv model/nanoamp_analog.sv
 
-.PHONY: all cosim lint convert bench transfer crossings model plots switch noise flow layout layout-plot test signoff lock clean
+.PHONY: all cosim model-sim lint convert bench transfer crossings model plots switch noise flow layout layout-plot test signoff lock clean
 
-all: cosim
+all: cosim model-sim
 
 cosim: $(COSIM)
 
@@ -17,6 +19,18 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module nanoamp_cosim -Wall \
 		$(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@
+
+# the model bench that benches/model.sh runs, with the checksums of its sources
+model-sim: $(MODEL_SIM)
+
+# The bench goes first, so that its timescale covers the other two files.
+$(MODEL_SIM): $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing --sched-zero-delay -j 2 --top-module model_bench --Mdir build/model/obj \
+		-o model_bench $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -n 30 build/model/verilator.log; exit 1; }
+	cp build/model/obj/model_bench $@
+	sha256sum $(MODEL_SOURCES) > build/model/sources.sha256
 
 # drawn core
 PDK_ROOT ?= /opt/pdk
@@ -45,7 +59,7 @@ lint:
 # stays unmeasured where the model bench reads no comparator threshold, so the run is judged by the
 # deck's own result lines: three codes and code_error_lsb.
 CONVERT_OUT := build/signoff/convert
-convert: cosim layout
+convert: cosim layout $(MODEL_SIM)
 	@rm -rf $(CONVERT_OUT) && mkdir -p build/signoff
 	@echo "converting 341, 3 and 509 nA at tt, which takes several minutes (log in $(CONVERT_OUT).log)"
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt --out $(CONVERT_OUT) > $(CONVERT_OUT).log 2>&1; \
@@ -84,7 +98,7 @@ crossings: cosim layout
 
 # the model bench alone at every corner, eight mismatch draws each, as the sign-off runs it
 MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-model: cosim layout
+model: cosim layout $(MODEL_SIM)
 	@status=0; for corner in $(MODEL_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 -j 3 \
 			--out build/signoff/model_$$corner || status=1; \
@@ -92,7 +106,7 @@ model: cosim layout
 
 # the datasheet's model curves, from one model bench run at each corner without mismatch
 # signoff sim exits non-zero while sndr misses, so each run is judged by the files the plots read.
-plots: cosim layout
+plots: cosim layout $(MODEL_SIM)
 	mkdir -p build/signoff
 	echo $(MODEL_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c '$(SIGNOFF) sim $(CONFIG) model \
 		--corner {} --samples 0 --out build/signoff/plot_{} > build/signoff/plot_{}.log 2>&1; \
@@ -121,7 +135,7 @@ flow:
 # one bench at one corner while designing: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= hold
 CORNER ?= tt
-bench: cosim layout
+bench: cosim layout $(MODEL_SIM)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # route switch on-resistance and off-current at every corner
@@ -133,7 +147,7 @@ switch: layout
 
 # the project's tests, then both sign-off configurations whole, timed, then what is still open
 CONFIGS := signoff/nanoamp_core.toml $(CONFIG)
-test: cosim lint layout
+test: cosim lint layout $(MODEL_SIM)
 	tests/run
 	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
@@ -145,7 +159,7 @@ test: cosim lint layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-signoff: cosim layout
+signoff: cosim layout $(MODEL_SIM)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 lock:

@@ -7,6 +7,19 @@ levels=${1:-}
 ngspice=${MODEL_NGSPICE:-ngspice}
 root=$(pwd)
 
+# the model bench from make model-sim
+# A binary built from other sources would run another model, so the sources' checksums must match.
+model_sim=${MODEL_SIM:-$root/build/model/model_bench}
+sums=$(dirname "$model_sim")/sources.sha256
+if [ ! -x "$model_sim" ] || [ ! -s "$sums" ]; then
+    echo "$model_sim is missing, run make model-sim"
+    exit 1
+fi
+if ! sha256sum --status -c "$sums" 2> /dev/null; then
+    echo "$model_sim was built from other sources than the working tree's, run make model-sim"
+    exit 1
+fi
+
 python3 benches/model_deck.py > "$work/model_deck.sp"
 
 status=0
@@ -77,20 +90,16 @@ python3 model/parameters.py "$work/model_cells.csv" "$work/model_comparator.csv"
 awk '/_noise /{printf "%s %s nA rms, ", $1, $2} END{print "from .noise, an estimate"}' "$work/model_parameters.txt"
 
 # the model around the sequencer's RTL
-# The timescale of the bench, the first file, covers the other two.
-iverilog -g2012 -o "$work/model_bench.vvp" model/model_bench.sv rtl/nanoamp_seq.sv \
-    model/nanoamp_analog.sv > "$work/iverilog.log" 2>&1 || { cat "$work/iverilog.log"; exit 1; }
-
 # run_model RECORD ARGUMENTS...
 run_model() {
     local record=$1
     shift
-    vvp -n "$work/model_bench.vvp" +record=$record +codes="$work/${record}_codes.txt" \
+    "$model_sim" +record=$record +codes="$work/${record}_codes.txt" \
         +parameters="$work/model_parameters.txt" "$@" > "$work/${record}_model.log" 2>&1 || {
         tail -n 5 "$work/${record}_model.log"
         exit 1
     }
-    if grep -q -E '^(FATAL|ERROR)' "$work/${record}_model.log"; then
+    if grep -q -E '%(Fatal|Error)' "$work/${record}_model.log"; then
         tail -n 5 "$work/${record}_model.log"
         exit 1
     fi

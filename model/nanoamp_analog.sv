@@ -152,12 +152,32 @@ module nanoamp_analog_model (
             $fatal(1, "model: %s lacks the reference or a noise figure", path);
     endtask
 
-    // Gaussian draw, Box-Muller on the simulator's seeded generator
+    // $random(seed) as the standard's rtl_dist_uniform gives it
+    // We write the generator out because Verilator's $random(seed) runs another sequence, and a
+    // seed must give the same record in Icarus and Verilator. The arithmetic follows IEEE 1364
+    // step by step, since the low bits of a draw come from its rounding.
+    function automatic int random_int();
+        int unsigned state;
+        real c, r;
+        state = seed == 0 ? 32'd259341593 : seed;
+        state = state * 32'd69069 + 32'd1;
+        seed = state;
+        c = 1.0 + real'(state >> 9) * 0.00000011920928955078125;
+        c = c + c * 0.00000011920928955078125;
+        c = 4294967295.0 * (c - 1.0) - 2147483648.0;
+        r = (c + 2147483648.0) / 4294967295.0;
+        r = r * 4294967296.0 - 2147483648.0;
+        return int'(r >= 0.0 ? longint'($floor(r)) : -longint'($floor(1.0 - r)));
+    endfunction
+
+    // Gaussian draw, Box-Muller on the seeded generator
+    // Callers keep each draw in a statement of its own, in the order Icarus takes them, because C++
+    // leaves the order of a sum's operands open and the Verilator build could draw in another order.
     function automatic real gaussian(input real sigma);
         real u1, u2;
         if (!noisy) return 0.0;
-        u1 = (real'($unsigned($random(seed)) % 32'd1048576) + 0.5) / 1048576.0;
-        u2 = (real'($unsigned($random(seed)) % 32'd1048576) + 0.5) / 1048576.0;
+        u1 = (real'($unsigned(random_int()) % 32'd1048576) + 0.5) / 1048576.0;
+        u2 = (real'($unsigned(random_int()) % 32'd1048576) + 0.5) / 1048576.0;
         return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
@@ -210,8 +230,12 @@ module nanoamp_analog_model (
 
     // what A or B takes from the pin, or from bus_x while C drives it, with the transfer's noise
     function automatic real taken(input bit from_pin, input bit from_c);
-        if (from_pin) return pin() + gaussian(sample_noise_na) + line_noise;
-        return (from_c ? held_c() + gaussian(driver_noise_na) : 0.0) + gaussian(sample_noise_na) + line_noise;
+        real current;
+        current = 0.0;
+        if (from_pin) current = pin();
+        else if (from_c) current = held_c() + gaussian(driver_noise_na);
+        current = current + gaussian(sample_noise_na);
+        return current + line_noise;
     endfunction
 
     // net current into bus_sum from the cells routed to it and the reference
@@ -246,8 +270,13 @@ module nanoamp_analog_model (
         if (last[C_X] && last[SAMPLE_A] && !ctl[SAMPLE_A]) c_reads = 1;
 
         if (last[SAMPLE_C] && !ctl[SAMPLE_C]) begin
-            c_sampled = (last[C_SUM] ? bus_sum(last) + gaussian(driver_noise_na) + gaussian(driver_noise_na) : 0.0)
-                        + gaussian(sample_noise_na) + line_noise;
+            c_sampled = 0.0;
+            if (last[C_SUM]) begin
+                c_sampled = bus_sum(last) + gaussian(driver_noise_na);
+                c_sampled = c_sampled + gaussian(driver_noise_na);
+            end
+            c_sampled = c_sampled + gaussian(sample_noise_na);
+            c_sampled = c_sampled + line_noise;
             c_reads = 0;
         end
 

@@ -6,6 +6,12 @@ cases=tests/cases/model
 work=build/tests/model
 failures=0
 
+# the model bench's binary, which benches/model.sh runs
+if ! make --no-print-directory -s model-sim; then
+    echo "the model bench could not be built"
+    exit 1
+fi
+
 # run_case NAME LOG STATUS NO_TABLES EXPECTED_EXIT EXPECTED_BLOCK_FIGURES
 # A run that exits 0 must also print each of the model's four figures once.
 run_case() {
@@ -75,6 +81,15 @@ $reference"
 # an ngspice error shows nothing
 run_case error error.log 0 "" 1 ""
 run_case ngspice_failed complete.log 1 "" 1 ""
+
+# a model binary that is missing, or that was built from other sources, stops the bench at once
+MODEL_SIM="$work/none/model_bench" run_case no_model complete.log 0 "" 1 ""
+rm -rf "$work/stale_build"
+mkdir -p "$work/stale_build"
+cp build/model/model_bench "$work/stale_build/"
+printf '%s  model/nanoamp_analog.sv\n' "$(echo other | sha256sum | cut -d ' ' -f 1)" \
+    > "$work/stale_build/sources.sha256"
+MODEL_SIM="$work/stale_build/model_bench" run_case stale_model complete.log 0 "" 1 ""
 
 echo "$failures model bench cases failed"
 [ "$failures" -eq 0 ]
