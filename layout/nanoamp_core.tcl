@@ -280,11 +280,11 @@ foreach cell {a b c} {
 array set track {
     ch1,vss 0 ch1,vbp 5 ch1,vbpc 7 ch1,vbp_aux 8
     ch2,vdd 0 ch2,j_a 5 ch2,j_b 6 ch2,j_c 7
-    ch0,in1 0 ch0,vbn_cmp 1 ch0,in2 2 ch0,out2 3 ch0,y 4 ch0,cmp_reset 5
-    ch1,n1 1 ch1,out1 2 ch1,vbp_cmp 3 ch1,in1 4 ch1,n2 5 ch1,in2 6 ch1,out2 7 ch1,y 8
-    ch1,cmp_reset 9 ch1,cmp_reset_n 10 ch1,cmp 11
-    ch2,p1 1 ch2,out1 2 ch2,in1 3 ch2,p2 4 ch2,in2 5 ch2,out2 6 ch2,y3 7 ch2,y 8 ch2,c4 9
-    ch2,cmp 10
+    ch0,in1 0 ch0,vbn_cmp 1 ch0,cmp_reset_n 2 ch0,in2 3 ch0,rstd 4 ch0,rstd_b 5 ch0,out2 6
+    ch0,y 7 ch0,cmp_reset 8
+    ch1,n1 1 ch1,out1 2 ch1,vbp_cmp 3 ch1,in1 4 ch1,in2 5 ch1,rstd 6 ch1,cmp 7 ch1,out2 8
+    ch1,y 9 ch1,rstd_b 10 ch1,cmp_reset 11
+    ch2,out1 2 ch2,out2 6 ch2,y3 7 ch2,y 8 ch2,c4 9 ch2,cmp 10 ch2,rstd_b 11 ch2,rstd 12
 }
 
 # Switched-current cells
@@ -380,61 +380,64 @@ lappend j_devices [list JDR $pfet 1 4 1 {vdd vdd} vdd]
 place_row p $j_array_x $j_devices
 
 # Comparator
-# The two stages' current sources need no matching. Each stage is zeroed by its own reset
-# through its coupling capacitor, and neither stage's current is ever compared with the other's.
-# They sit side by side between dummies in each row as whole devices.
+# The stages' current sources need no matching, since each stage is zeroed by its own reset and
+# no two currents are ever compared. They sit side by side between dummies as whole devices.
+# Every net that swings after a decision (out1 aside, which the cascode keeps off the gate) has
+# its trunk at the far end, away from in1 and its capacitor.
 set cmp_x 175.0
 set second [expr {$cmp_x + 34.6}]
 set nmos_end [place_row n [expr {$cmp_x + 5.4}] [list \
-    [list NDL $nfet 1 4 1 {vss vss} vss] \
-    [list N1S $nfet 1 4 1 {vss n1} vbn_cmp] \
-    [list N2S $nfet 1 4 1 {vss n2} vbn_cmp] \
-    [list NDR $nfet 1 4 1 {vss vss} vss] \
-    [list N1 $nfet 1 0.5 1 {n1 out1} in1] \
-    [list R1N $nfet 0.42 0.15 1 {in1 out1} cmp_reset] \
+    [list N1 $nlvt 4 0.5 1 {vss n1} in1] \
+    [list N1C $nlvt 4 0.5 1 {n1 out1} vbn_cmp] \
+    [list R1N $nfet 0.84 0.15 1 {in1 out1} cmp_reset] \
+    [list R1D $nfet 0.55 0.15 1 {in1 in1} cmp_reset_n] \
     [list at [expr {$second + 2.2}]] \
-    [list N2 $nfet 1 0.5 1 {n2 out2} in2] \
-    [list R2N $nfet 0.42 0.15 1 {in2 out2} cmp_reset] \
-    [list N3A $nfet 0.42 0.15 1 {vss y} out2] \
+    [list N2 $nlvt 4 0.5 1 {vss out2} in2] \
+    [list R2N $nfet 0.84 0.15 1 {in2 out2} rstd] \
+    [list R2D $nfet 0.6 0.15 1 {in2 in2} rstd_b] \
+    [list DI1N $nfet 0.42 1 1 {vss rstd_b} cmp_reset] \
+    [list DI2N $nfet 0.42 1 1 {vss rstd} rstd_b] \
+    [list N3A $nfet 0.42 1 1 {vss y} out2] \
     [list N3B $nfet 0.42 0.15 1 {vss y} cmp_reset] \
     [list N4A $nfet 0.42 0.15 1 {vss cmp} y] \
     [list N4B $nfet 0.42 0.15 1 {vss cmp} cmp_reset]]]
 set pmos_end [place_row p [expr {$cmp_x + 5.4}] [list \
     [list PDL $pfet 2 4 1 {vdd vdd} vdd] \
-    [list P1S $pfet 2 4 1 {vdd p1} vbp_cmp] \
-    [list P2S $pfet 2 4 1 {vdd p2} vbp_cmp] \
+    [list P1S $pfet 2 4 1 {vdd out1} vbp_cmp] \
+    [list P2S $pfet 2 4 1 {vdd out2} vbp_cmp] \
     [list PDR $pfet 2 4 1 {vdd vdd} vdd] \
-    [list P1 $pfet 2 0.5 1 {p1 out1} in1] \
-    [list R1P $pfet 0.42 0.15 1 {in1 out1} cmp_reset_n] \
-    [list at [expr {$second + 3.3}]] \
-    [list P2 $pfet 2 0.5 1 {p2 out2} in2] \
-    [list R2P $pfet 0.42 0.15 1 {in2 out2} cmp_reset_n] \
-    [list P3A $pfet 1 0.15 1 {vdd y3} cmp_reset] \
-    [list P3B $pfet 1 0.15 1 {y3 y} out2] \
+    [list at [expr {$second + 3.5}]] \
+    [list DI1P $pfet 0.42 1 1 {vdd rstd_b} cmp_reset] \
+    [list DI2P $pfet 0.42 1 1 {vdd rstd} rstd_b] \
+    [list P3A $pfet 2 0.15 1 {vdd y3} cmp_reset] \
+    [list P3B $pfet 2 0.15 1 {y3 y} out2] \
     [list P4A $pfet 1 0.15 1 {vdd c4} cmp_reset] \
     [list P4B $pfet 1 0.15 1 {c4 cmp} y]]]
 
 set slot [expr {$cmp_x + 0.6}]
-trunk cmp_reset $slot {ch0 ch1}
-trunk out2 [expr {$slot + 0.8}] {ch0 ch1 ch2}
-trunk y [expr {$slot + 1.6}] {ch0 ch1 ch2}
-# cmp leaves at the far end, and a grounded trunk takes its slot beside in1. Beside in1,
-# cmp and out2 coupled 4.7 fF and 3.1 fF back into the input, so the output's swing as the
-# reset opened held in1 away from the bus and kept a wrong decision at ff_hot.
-trunk cmp [expr {max($nmos_end, $pmos_end) + 0.6}] {ch1 ch2}
+set far [expr {max($nmos_end, $pmos_end) + 0.6}]
+trunk rstd_b $far {ch0 ch1 ch2}
+trunk rstd [expr {$far + 0.8}] {ch0 ch1 ch2}
+trunk out2 [expr {$far + 1.6}] {ch0 ch1 ch2}
+trunk y [expr {$far + 2.4}] {ch0 ch1 ch2}
+trunk cmp_reset [expr {$far + 3.2}] {ch0 ch1}
+trunk cmp [expr {$far + 4.0}] {ch1 ch2}
 trunk vss [expr {$slot + 2.4}] {ch1} 0.0 [expr {$cap_bottom - 2.0}]
 
 # coupling capacitor: bottom plate in1, top plate the comparator input
 set lead_x [expr {$slot + 4.0}]
-set via_y [capacitor CIN 10 [expr {$lead_x + 4.53}] $lead_x]
-trunk in1 [expr {$slot + 3.2}] {ch0 ch1 ch2} "" [expr {$cap_bottom + 1.0}]
+set via_y [capacitor CIN 14 [expr {$lead_x + 6.53}] $lead_x]
+trunk in1 [expr {$slot + 3.2}] {ch0 ch1} "" [expr {$cap_bottom + 1.0}]
+
+# vbp_cmp's track runs on under in1's to screen it from out1's
+touch_track ch1 vbp_cmp [expr {$slot + 3.2}]
 rect metal3 [expr {$lead_x - 0.22}] [expr {$via_y - 1.2}] [expr {$lead_x + 0.22}] [expr {$via_y + 0.2}]
 set cmp_node_label [list metal3 $lead_x [expr {$via_y - 0.8}]]
 
 # interstage capacitor: bottom plate in2, top plate out1
 set lead_x [expr {$second + 1.4}]
 set via_y [capacitor C2 5 [expr {$lead_x + 1.53}] $lead_x]
-trunk in2 [expr {$second + 0.6}] {ch0 ch1 ch2} "" [expr {$cap_bottom + 1.0}]
+trunk in2 [expr {$second + 0.6}] {ch0 ch1} "" [expr {$cap_bottom + 1.0}]
 trunk out1 $lead_x {ch1 ch2} "" $via_y
 
 foreach name [array names dev] { wire_device $name }
@@ -501,7 +504,7 @@ proc track_label {name index channel} {
 
 set ports {
     term_a ch1 term_b ch1 term_c ch1 sample_a ch0 sample_a_n ch0 sample_b ch0 sample_b_n ch0
-    sample_c ch0 sample_c_n ch0 cmp_node metal3 cmp_reset ch0 cmp_reset_n ch1 cmp ch1 vbp ch1
+    sample_c ch0 sample_c_n ch0 cmp_node metal3 cmp_reset ch0 cmp_reset_n ch0 cmp ch1 vbp ch1
     vbpc ch1 vbp_aux ch1 vbn_cmp ch0 vbp_cmp ch1 vdd ch2 vss ch1
 }
 set index 0
