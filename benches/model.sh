@@ -40,6 +40,7 @@ fi
 # and with the marker that ends a complete run, because ngspice can exit 0 after a failed analysis.
 number='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
 failed=0
+grep -E '^(test cycle|threshold after) ' "$work/model.log" || true
 for name in held_error_worst_na threshold_worst_na reference_na; do
     line=$(grep -E "^$name = " "$work/model.log" || true)
     count=$(grep -c -E "^$name = " "$work/model.log" || true)

@@ -75,13 +75,17 @@ def nominal(sequence):
         rows.append({"kind": kind, "a": a, "b": b, "net": net, "c": held_c,
                      "decision": decision, "role": role})
 
-    # tests are told apart by the two decisions before them
+    # tests are filed under the preset decisions of the two cycles before them, older first, and a
+    # history's second test points back at its first
+    firsts = {}
     for k, row in enumerate(rows):
-        row["test"] = 0
+        row["test"] = int(row["role"] == "test")
         row["history"] = -1
-        if row["role"] == "test":
-            row["test"] = 1 if row["net"] > 0 else -1
-            row["history"] = 2 * (rows[k - 2]["net"] > 0) + (rows[k - 1]["net"] > 0)
+        row["first"] = -1
+        if row["test"]:
+            row["history"] = 2 * rows[k - 2]["decision"] + rows[k - 1]["decision"]
+            row["first"] = firsts.get(row["history"], -1)
+            firsts.setdefault(row["history"], k)
     return rows
 
 
@@ -129,22 +133,39 @@ def input_source(rows, ends, cell):
     return " ".join(f"{t:.6g} {i:.6g}n" for t, i in points)
 
 
-def control(rows, ends, table, root):
-    """Control section: the sequence as vectors, then the measures."""
+def vectors(rows, ends, table):
+    """The sequence as control vectors, for the run and for the measures."""
     # setcs keeps the folder's case, which set would lower, so tables reach a folder with capitals
-    lines = [".control", f"let cycles = {len(rows)}", f'setcs tabledir = "{table}"']
+    lines = [f"let cycles = {len(rows)}", f"let reference_nominal = {REFERENCE:g}", f'setcs tabledir = "{table}"']
     for phase in (1, 2, 3, 4):
         values = " ".join(f"{cycle[phase - 1]:.9g}" for cycle in ends)
         lines.append(f"compose p{phase}_end values {values}")
-    for key in ("a", "b", "net", "c"):
-        values = " ".join(f"({r[key]:.6g})" for r in rows)
-        lines.append(f"compose nominal_{key} values {values}")
-    lines.append("compose residue values " + " ".join("1" if r["kind"] == "residue" else "0" for r in rows))
-    lines.append("compose reference_on values " + " ".join("1" if r["decision"] else "0" for r in rows))
-    lines.append("compose test values " + " ".join(f"({r['test']})" for r in rows))
-    lines.append("compose history values " + " ".join(f"({r['history']})" for r in rows))
-    with open(os.path.join(root, "benches", "model_measure.sp")) as handle:
-        lines.append(handle.read().rstrip())
+
+    # pins of the input cycles, as the sequence gives them
+    for key in ("a", "b"):
+        values = " ".join(f"({r[key] if r['kind'] == 'input' else 0:.6g})" for r in rows)
+        lines.append(f"compose pin_{key} values {values}")
+
+    # a history cycle's pins are set for the test that follows it
+    steered = [int(r["kind"] == "input" and k + 1 < len(rows) and rows[k + 1]["test"] == 1)
+               for k, r in enumerate(rows)]
+    columns = {"residue": [int(r["kind"] == "residue") for r in rows],
+               "reference_on": [int(r["decision"]) for r in rows],
+               "test": [r["test"] for r in rows],
+               "history": [r["history"] for r in rows],
+               "first": [r["first"] for r in rows],
+               "steered": steered}
+    for name, values in columns.items():
+        lines.append(f"compose {name} values " + " ".join(f"({v})" for v in values))
+    return lines
+
+
+def control(rows, ends, table, root):
+    """Control section: the sequence as vectors, the run with its test currents, then the measures."""
+    lines = [".control"] + vectors(rows, ends, table)
+    for name in ("model_run.sp", "model_measure.sp"):
+        with open(os.path.join(root, "benches", name)) as handle:
+            lines.append(handle.read().rstrip())
     return lines
 
 
@@ -164,11 +185,13 @@ def deck(sequence, header, netlist, root, table):
     for name in DRIVEN:
         lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
     lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
-    lines.append(f"IIN_A iin_a 0 pwl({input_source(rows, ends, 'a')})")
-    lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, ends, 'b')})")
+
+    # The run control alters these before each history cycle, so they start at the lead's pins.
+    lines.append(f"IIN_A iin_a 0 dc {rows[0]['a']:.6g}n")
+    lines.append(f"IIN_B iin_b 0 dc {rows[0]['b']:.6g}n")
     stop = ends[-1][3]
     lines.append(f".tran 50n {stop:.6g}")
-    lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(cmp_node) v(cmp_reset_on) v(vdd)")
+    lines.append(".save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) i(vm_clamp) v(cmp) v(cmp_node) v(vdd)")
 
     lines.append("")
     lines += control(rows, ends, table, root)
@@ -177,26 +200,32 @@ def deck(sequence, header, netlist, root, table):
     return "\n".join(lines) + "\n"
 
 
-# cycles: kind, A's and B's input in nA (input cycles), reference on in P4, role
-# Each test compares a few nA from the threshold just after the two decisions it is filed under,
-# the way bits 1 to 7 compare: A and B take C's current over bus_x. The history cycle before it
-# drives the bus into a clamp and leaves C holding about 256 nA, so C is read after both clamps.
-# After a high clamp C holds that less the reference, so such a test carries three times the
-# reference's error, which reached 5 nA in the mismatch draws at tt. The tests aim at -8, +20,
-# +8 and -20 nA, so that one lands on each side for reference errors up to 6 nA. The last three
-# cycles add C as a source and after a 1024 nA clamp, and the cells at the ends of the range.
+# cycles: kind, A's and B's pins in nA (input cycles), reference on in P4, role
+# Every test compares after a history cycle whose pins sum to 256 nA (preset 0) or 768 nA
+# (preset 1), so that A and B copy C at a net near 0 in the test. These pins are only the
+# starting point, because the run moves each history cycle's pins to put its test on a target.
+# The range cycles read C near 384, 0, 512 and 1024 nA and after both clamps.
 SEQUENCE = [
-    ("input", 2, -512, 0, "lead"),
-    ("input", -1, 253, 0, "history"),
+    ("input", 1024, -128, 1, "lead"),
+    ("residue", 0, 0, 1, "range"),
+    ("input", 2, 254, 0, "history"),
     ("residue", 0, 0, 0, "test"),
-    ("input", 1024, -246, 1, "history"),
+    ("input", -250, 506, 0, "history"),
+    ("residue", 0, 0, 0, "test"),
+    ("input", 1024, -256, 1, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", 262, -2, 0, "history"),
+    ("input", 262, 506, 1, "history"),
     ("residue", 0, 0, 1, "test"),
-    ("input", -250, 1008, 1, "history"),
+    ("input", 768, 0, 1, "history"),
+    ("residue", 0, 0, 0, "test"),
+    ("input", -512, 768, 0, "history"),
+    ("residue", 0, 0, 1, "test"),
+    ("input", 128, 128, 0, "history"),
     ("residue", 0, 0, 1, "test"),
     ("residue", 0, 0, 0, "range"),
-    ("input", 768, 768, 1, "range"),
+    ("input", 512, 256, 1, "history"),
+    ("residue", 0, 0, 0, "test"),
+    ("residue", 0, 0, 0, "range"),
     ("residue", 0, 0, 1, "range"),
 ]
 

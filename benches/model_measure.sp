@@ -1,9 +1,19 @@
-run
+* model bench measures, after the run
 let cells_ok = 1
 let comparator_ok = 1
 let reference_ok = 1
-let vh = v(vdd)[0]/2
 let missing = 1e30
+
+* ngspice averages a window past the end of the data to 0 instead of failing, so a run cut short
+* must be caught here
+let ended = time[length(time) - 1]
+if ended < p4_end[cycles - 1] - 1n
+  let ended_us = ended*1e6
+  echo "check: the run ended at $&ended_us us, before the end of its last cycle"
+  let cells_ok = 0
+  let comparator_ok = 0
+  let reference_ok = 0
+end
 
 let a_sample = vector(cycles)
 let a_held = vector(cycles)
@@ -15,11 +25,27 @@ let c_to_b = vector(cycles)
 let clamp = vector(cycles)
 let decision = vector(cycles)
 let net = vector(cycles)
-let swing = vector(cycles)
-let trip = vector(cycles)
-let lower = vector(cycles)
-let upper = vector(cycles)
 let reference = vector(cycles)
+
+* nominal currents from the pins that the run applied
+let nominal_a = vector(cycles)
+let nominal_b = vector(cycles)
+let nominal_net = vector(cycles)
+let nominal_c = vector(cycles)
+let held_c = 0
+let k = 0
+while k < cycles
+  let nominal_a[k] = applied_a[k]
+  let nominal_b[k] = applied_b[k]
+  if residue[k] > 0
+    let nominal_a[k] = held_c
+    let nominal_b[k] = held_c
+  end
+  let nominal_net[k] = nominal_a[k] + nominal_b[k] - reference_nominal
+  let held_c = nominal_a[k] + nominal_b[k] - reference_on[k]*reference_nominal
+  let nominal_c[k] = held_c
+  let k = k + 1
+end
 
 * every figure of every cycle
 * Currents are averaged over the last 100 ns before the edge that ends their phase, when every
@@ -109,65 +135,12 @@ while k < cycles
   meas tran into_a avg i(vm_a) from=$&from to=$&to
   meas tran into_b avg i(vm_b) from=$&from to=$&to
   meas tran into_reference avg i(vm_ref) from=$&from to=$&to
-  if into_a > 1e29 or into_b > 1e29 or into_reference > 1e29
+  let net[k] = missing
+  if into_a > 1e29 or into_b > 1e29 or into_reference > 1e29 or t3 > ended
     echo "check: cycle $&k: a P3 current was not measured"
     let comparator_ok = 0
-  end
-  let net[k] = into_a + into_b - into_reference
-
-  * swing at the comparator's input since its reset opened in P3, read on the core's cmp_node
-  * port because cmp_in follows bus_sum with a lag where the route switch conducts poorly
-  let released = missing
-  meas tran released when v(cmp_reset_on)=$&vh fall=1 td=$&t2
-  if released > t3
-    echo "check: cycle $&k: the comparator reset did not open in P3"
-    let comparator_ok = 0
-    let released = t2
-  end
-  * The reset's edges kick cmp_node by several millivolts for about 2 ns, so the zero is read
-  * just before they start.
-  let at = released - 5n
-  let zeroed = missing
-  meas tran zeroed find v(cmp_node) at=$&at
-  let at = t3 - 10n
-  let ending = missing
-  meas tran ending find v(cmp_node) at=$&at
-  if zeroed > 1e29 or ending > 1e29
-    echo "check: cycle $&k: a bus voltage was not measured"
-    let comparator_ok = 0
-  end
-  let swing[k] = ending - zeroed
-
-  * where the comparator sits against the bus in a test
-  * cmp kicks high as the reset opens and settles within about 50 ns at tt, so only the part
-  * from 150 ns on is read. There, every sample with cmp high puts the trip below the bus swing
-  * and every sample with it low puts the trip above, and a late turn gives the trip itself.
-  let trip[k] = missing
-  let lower[k] = -1
-  let upper[k] = 1
-  if test[k] <> 0
-    let after = released + 150n
-    let bus_swing = v(cmp_node) - zeroed
-    let window = (time gt after) * (time lt t3)
-    let high = window * (v(cmp) gt vh)
-    let low = window * (v(cmp) lt vh)
-    let lower[k] = vecmax(bus_swing - (1 - low))
-    let upper[k] = vecmin(bus_swing + (1 - high))
-    let turn = 0
-    let n = 1
-    while n < 4
-      let crossing = missing
-      meas tran crossing when v(cmp)=$&vh cross=$&n td=$&after
-      if crossing < t3
-        let turn = crossing
-      end
-      let n = n + 1
-    end
-    if turn > 0
-      let level = missing
-      meas tran level find v(cmp_node) at=$&turn
-      let trip[k] = level - zeroed
-    end
+  else
+    let net[k] = into_a + into_b - into_reference
   end
   let k = k + 1
 end
@@ -195,7 +168,7 @@ while k < cycles
   let k = k + 1
 end
 
-* decisions of the history cycles, which drive the bus hard
+* decisions of the cycles that drive the bus hard
 let k = 0
 while k < cycles
   if test[k] = 0
@@ -274,148 +247,104 @@ while k < cycles
   let k = k + 1
 end
 
-* comparator trip against its input's voltage at the reset's release
-* Tests that turn late give it directly. Otherwise it lies between the highest swing seen with
-* cmp low and the lowest seen with it high, and half that gap is kept as its uncertainty.
-let trips = 0
-let trip_sum = 0
-let trip_low = 1
-let trip_high = -1
-let bound_low = -1
-let bound_high = 1
+* the tests, as aimed and as they came out
 let k = 0
 while k < cycles
-  if test[k] <> 0
-    if trip[k] < 1e29
-      let trips = trips + 1
-      let trip_sum = trip_sum + trip[k]
-      if trip[k] < trip_low
-        let trip_low = trip[k]
-      end
-      if trip[k] > trip_high
-        let trip_high = trip[k]
-      end
+  if test[k] > 0
+    let older = floor(history[k]/2)
+    let newer = history[k] - 2*older
+    let target = aim[k]
+    let said = decision[k]
+    let test_na = missing
+    if net[k] < 1e29
+      let test_na = floor(net[k]*1e12 + 0.5)/1000
     end
-    if lower[k] > bound_low
-      let bound_low = lower[k]
-    end
-    if upper[k] < bound_high
-      let bound_high = upper[k]
-    end
+    echo "test cycle $&k after $&older$&newer: aim $&target nA, net $&test_na nA, decision $&said"
   end
   let k = k + 1
-end
-* The trip moves by up to a few hundred uV from one test to the next (0.4 mV at tt), which the
-* uncertainty absorbs.
-if bound_low > bound_high + 1m
-  echo "check: cmp does not follow its input's swing after the reset kick"
-  let comparator_ok = 0
-end
-if trips > 0
-  let trip_bus = trip_sum/trips
-  let trip_spread = (trip_high - trip_low)/2
-  if (bound_low - bound_high)/2 > trip_spread
-    let trip_spread = (bound_low - bound_high)/2
-  end
-else
-  if bound_low <= -0.5 or bound_high >= 0.5
-    echo "check: the comparator's trip on the bus was not bracketed"
-    let comparator_ok = 0
-  end
-  let trip_bus = (bound_low + bound_high)/2
-  let trip_spread = (bound_high - bound_low)/2
-end
-let trip_mv = trip_bus*1e3
-let spread_mv = trip_spread*1e3
-let low_mv = bound_low*1e3
-let high_mv = bound_high*1e3
-echo "comparator trip $&trip_mv mV +- $&spread_mv mV above its input at release, $&trips late turns, bounds $&low_mv to $&high_mv mV"
-
-* input swing per nA of net current at the decision edge, fitted over the tests
-let tests = 0
-let net_sum = 0
-let swing_sum = 0
-let k = 0
-while k < cycles
-  if test[k] <> 0
-    let tests = tests + 1
-    let net_sum = net_sum + net[k]
-    let swing_sum = swing_sum + swing[k]
-  end
-  let k = k + 1
-end
-let net_mean = net_sum/tests
-let swing_mean = swing_sum/tests
-let covariance = 0
-let variance = 0
-let k = 0
-while k < cycles
-  if test[k] <> 0
-    let covariance = covariance + (net[k] - net_mean)*(swing[k] - swing_mean)
-    let variance = variance + (net[k] - net_mean)^2
-  end
-  let k = k + 1
-end
-if variance < 1e-18
-  echo "check: the tests' net currents do not spread"
-  let comparator_ok = 0
-  let variance = 1
-end
-let slope = covariance/variance
-let slope_mv = slope*1e-6
-echo "input swing $&slope_mv mV/nA at the decision edge"
-if slope <= 0
-  echo "check: the comparator's input does not rise with the net current"
-  let comparator_ok = 0
-  let slope = 1
 end
 
 * threshold after each pair of decisions
-* The comparator's input moves in proportion to the net current into bus_sum by the decision
-* edge, so each test's own swing, less the trip, gives how far its net current lies from the
-* threshold. Thresholds are on the net current into bus_sum from A, B and the reference.
+* The two tests of a history must decide apart, the higher net deciding 1, and lie no more than
+* 4 nA apart. The threshold is their midpoint, on the net current into bus_sum from A, B and the
+* reference, and its uncertainty half their distance.
 setcs thresholds = "$tabledir/model_comparator.csv"
-echo "previous_decisions,threshold_na,uncertainty_na,test_net_na,test_swing_mv,decision" > $thresholds
+echo "previous_decisions,threshold_na,uncertainty_na,first_net_na,first_decision,second_net_na,second_decision" > $thresholds
 let worst_threshold = 0
-let found = 0
-let k = 0
-while k < cycles
-  if test[k] <> 0
-    let found = found + 1
-    let threshold = (net[k] - (swing[k] - trip_bus)/slope)*1e9
-    let uncertainty = trip_spread/slope*1e9
-    let test_na = net[k]*1e9
-    let test_mv = swing[k]*1e3
-    let said = decision[k]
-    let expected = 0
-    if swing[k] > trip_bus
-      let expected = 1
+let h = 0
+while h < 4
+  let older = floor(h/2)
+  let newer = h - 2*older
+  let found = 0
+  let one = -1
+  let two = -1
+  let k = 0
+  while k < cycles
+    if test[k] > 0 and history[k] = h
+      let found = found + 1
+      if found = 1
+        let one = k
+      end
+      if found = 2
+        let two = k
+      end
     end
-    if said <> expected
-      echo "check: cycle $&k: decision $&said disagrees with a swing of $&test_mv mV"
-      let comparator_ok = 0
+    let k = k + 1
+  end
+
+  let pair_ok = 1
+  if found <> 2
+    echo "check: history $&older$&newer: $&found tests, expected 2"
+    let pair_ok = 0
+  else
+    let one_na = net[one]*1e9
+    let two_na = net[two]*1e9
+    let one_said = decision[one]
+    let two_said = decision[two]
+    if net[one] > 1e29 or net[two] > 1e29
+      echo "check: history $&older$&newer: a test's net current is missing"
+      let pair_ok = 0
+    else
+      if one_said < 0 or two_said < 0
+        echo "check: history $&older$&newer: a test made no decision"
+        let pair_ok = 0
+      else
+        if one_said = two_said
+          echo "check: history $&older$&newer: both tests decided $&one_said, at $&one_na and $&two_na nA"
+          let pair_ok = 0
+        else
+          let high_said = one_said
+          if two_na > one_na
+            let high_said = two_said
+          end
+          if high_said = 0
+            echo "check: history $&older$&newer: the higher net decided 0, at $&one_na nA ($&one_said) and $&two_na nA ($&two_said)"
+            let pair_ok = 0
+          end
+        end
+      end
+      let distance = abs(one_na - two_na)
+      if distance > 4
+        echo "check: history $&older$&newer: tests $&distance nA apart, more than 4 nA"
+        let pair_ok = 0
+      end
     end
+  end
+
+  if pair_ok > 0
+    let threshold = (one_na + two_na)/2
+    let uncertainty = abs(one_na - two_na)/2
     if abs(threshold) > worst_threshold
       let worst_threshold = abs(threshold)
     end
-    if history[k] = 0
-      echo "00,$&threshold,$&uncertainty,$&test_na,$&test_mv,$&said" >> $thresholds
-    end
-    if history[k] = 1
-      echo "01,$&threshold,$&uncertainty,$&test_na,$&test_mv,$&said" >> $thresholds
-    end
-    if history[k] = 2
-      echo "10,$&threshold,$&uncertainty,$&test_na,$&test_mv,$&said" >> $thresholds
-    end
-    if history[k] = 3
-      echo "11,$&threshold,$&uncertainty,$&test_na,$&test_mv,$&said" >> $thresholds
-    end
+    echo "$&older$&newer,$&threshold,$&uncertainty,$&one_na,$&one_said,$&two_na,$&two_said" >> $thresholds
+    let shown = floor(threshold*1000 + 0.5)/1000
+    let spread = floor(uncertainty*1000 + 0.5)/1000
+    echo "threshold after $&older$&newer: $&shown nA +- $&spread nA"
+  else
+    let comparator_ok = 0
   end
-  let k = k + 1
-end
-if found <> 4
-  echo "check: expected one test for each pair of decisions, found $&found"
-  let comparator_ok = 0
+  let h = h + 1
 end
 
 * reference, mean of every P4 with it on

@@ -14,6 +14,7 @@ fi
 
 # run_case NAME LOG STATUS NO_TABLES EXPECTED_EXIT EXPECTED_BLOCK_FIGURES
 # A run that exits 0 must also print each of the model's four figures once.
+# It leaves the count of test and threshold lines that the bench showed in shown.
 run_case() {
     local name=$1 log=$2 status=$3 no_tables=$4 expected_exit=$5 expected=$6
     rm -rf "$work/$name"
@@ -24,6 +25,7 @@ run_case() {
         FAKE_LOG="$cases/$log" FAKE_STATUS=$status FAKE_NO_TABLES=$no_tables \
         benches/model.sh 2>&1)
     exit_code=$?
+    shown=$(printf '%s\n' "$output" | grep -c -E '^(test cycle|threshold after) ' || true)
     local figures model_figures=4 name_
     figures=$(printf '%s\n' "$output" | grep -E '^(held_error_worst_na|threshold_worst_na|reference_na) = ' || true)
     if [ "$expected_exit" -eq 0 ]; then
@@ -52,6 +54,10 @@ reference="reference_na = 514.803"
 run_case complete complete.log 0 "" 0 "$held
 $threshold
 $reference"
+if [ "$shown" -ne 12 ]; then
+    echo "FAIL complete: $shown test and threshold lines shown, expected 12"
+    failures=$((failures + 1))
+fi
 run_case exponent exponent.log 0 "" 0 "$held
 threshold_worst_na = 8.2e-1
 $reference"
