@@ -23,8 +23,8 @@ CREF iref 0 1p
 XREF iref vnref vncas ref_spare 0 vdd vdd 0 vdd 0 ref_sink
 XBIAS vnref vbp vbpc vbnc vncas vbn_cmp vbp_cmp vbp_aux 0 vdd vdd 0 bias_gen
 
-* cell sources return to the pin's voltage at tt
-VSRC_RETURN src_return 0 0.723
+* cell sources return near the cells' sampling voltage
+VSRC_RETURN src_return 0 0.75
 
 * phase controls
 * Each request holds its P4 level until t1, then repeats P1 to P4 every 10 us. The decision
@@ -72,8 +72,11 @@ ISRC src 0 pwl(0 {384n} {t4} {384n} {t4+edge} {256n+inet/2} {t4+tcycle} {256n+in
 + {t4+tcycle+edge} {128n} {t4+2*tcycle} {128n} {t4+2*tcycle+edge} {256n+inet/2})
 * set after the first test, so that the second lands on its aim
 ITRIM src 0 dc 0
-RSRC src src_return 100meg
-CSRC src 0 5p
+* 10 GOhm gives the nodes a DC path for the operating point. The bench samples its source in
+* one-clock phases, where the pin's 5 pF behind 100 MOhm does not settle, so the second test
+* landed 5 nA from the first at fs_hot with the same source current.
+RSRC src src_return 10g
+CSRC src 0 1p
 XS_a_in src term_a a_in_on a_in_off vdd 0 route_switch
 XS_b_in src term_b b_in_on b_in_off vdd 0 route_switch
 XS_dummy_in src spare dummy_in_on dummy_in_off vdd 0 route_switch
@@ -169,8 +172,8 @@ save vdd c1 c2 c3 c4 c5 c6 c7 c8 xt1.bus xt2.bus xt3.bus xt4.bus xt5.bus xt6.bus
 + i(v.xt7.va_sum) i(v.xt7.vb_sum) i(v.xt7.vref_sum) i(v.xt8.va_sum) i(v.xt8.vb_sum) i(v.xt8.vref_sum)
 
 * Each bus's first test lands up to about 1 nA off its aim, through the cells' and the
-* reference's own errors and the source's 100 MOhm. The run pauses after it, and the source is
-* moved by half the miss, so the second test lands on its aim.
+* reference's own errors. The run pauses after it, and the source is moved by half the miss, so
+* the second test lands on its aim.
 compose aims values (-256) (-8) (-2) (-1) 1 2 8 256
 stop when time = 20.1u
 tran 50n 40.05u
