@@ -453,12 +453,15 @@ Comparator bench tests off their aim
    The comparator bench fed each cell through 100 MOhm returned to 0.75 V and judged each decision
    by the sign that the test aimed at. At ss, 2.0 V, -40 C each cell sampled about 0.3 nA more
    than its aim and the reference sank 0.42 nA less, so the tests meant for -1 nA reached the bus
-   at -0.07 nA. The returns are now 10 GOhm, which still gives the nodes a DC path for the
-   operating point (without any, the operating point fell back to source stepping and the run
-   slowed about tenfold). Each decision is judged against the sign of the net current measured
-   at the end of P3. At tt the tests now land within 0.2 nA of their aims. At ss, 2.0 V, -40 C
-   the -1 nA tests land at -0.67 and -0.58 nA and still read 1, which is the comparator's own
-   error (see Comparator zero taken while the bus switches).
+   at -0.07 nA. For a while the returns were 10 GOhm, and each decision was judged against the
+   sign of the net current measured at the end of P3, but the tests still landed up to 0.8 nA
+   off their aims, so a "1 nA" test could reach the bus at 0.2 nA. The run now pauses after each
+   bus's first test and moves its source by half the miss, so the second test lands on its aim,
+   and a decision is judged when its net current is at least 0.9 nA. With the specification's
+   100 MOhm and 5 pF the second test landed about 5 nA from the first at fs_hot with the same
+   source current, because the bench samples its source in one-clock phases and the pin does not
+   settle through 5 pF in one clock (the converter gives its input samples three). The sources
+   therefore stay on 10 GOhm and 1 pF.
 
 Comparator zero taken while the bus switches
    The comparator's reset opens on the same driver edge that takes bus_sum off the park node and
@@ -493,9 +496,79 @@ Comparator zero taken while the bus switches
    (scratch copy of the model bench, ss_cold, core schematic). But the park node steps by about
    17 mV each time 512 nA leaves it, and with that dump the comparator bench made 2 wrong
    decisions at ss_cold and at sf_cold (threshold 2 nA), where the vdd dump with the same reset
-   driver made none. The reference dumps to vdd as before. The comparator's threshold on the
-   extracted core is still over 1 nA at some corners and draws (see Comparator threshold on the
-   extracted core).
+   driver made none. The reference dumps to vdd as before. The first stage's own zero was the
+   next fault (see First stage that did not settle at the cold corners).
+
+First stage that did not settle at the cold corners
+   Both stages used to be self-biased CMOS inverters on current-source caps, reset across
+   themselves. In reset such a stage carries whatever its four-device stack lets through, under
+   0.1 uA at 1.6 V and -40 C where Vtn + abs(Vtp) nears the supply, so in1 had not recovered from
+   the bus step at the start of P3 when the reset opened (0.76 mV off at 123 ns on the schematic
+   at tt). Its decisions then lagged by an amount that followed each test's ramp, and the model
+   bench read no threshold at ss_cold or on three draws at sf_cold (.ci/run at commit e3f103a).
+
+   The first stage is now an lvt NMOS common source (w=4 l=0.5) with an lvt NMOS cascode on
+   vbn_cmp, loaded by a w=2 l=4 PMOS source on vbp_cmp. The reset is an NMOS switch from in1 to
+   out1, so in reset the stage is a diode that carries the source's current, the same current as
+   in compare. The cascode keeps out1's swing off in1 and lifts the gain to several hundred, so
+   the charge that out1 takes as the reset opens is negligible at the input. The second stage is
+   an lvt common source on the same kind of source, reset a few nanoseconds after the first by
+   two long-channel inverters, so its zero takes out1 after that charge step. Its output rests at
+   0.45 to 0.55 V, and the first NOR's long pull-down puts its trip at 0.69 V (sf_cold) or more,
+   so cmp stays low as the reset opens and rises only on a decision. The reset driver's four
+   slow stages carry 8 um capacitors in place of 5 um, so the reset opens three to four time
+   constants of the zero after the routing edges. A dummy of 0.55 um on in1, sized at tt, takes
+   back the switch's charge.
+
+   A scratch deck gave the first stage's current in reset and in1's distance from its final zero
+   as the reset opens, with the comparator's input stepped by 3.3 mV through a route switch at
+   the routing edge (the bus's dip at the start of P3), and in1's step as the reset opens with
+   the input held (schematic, real bias_gen, reset_driver and switch_driver):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - First stage in reset (uA)
+        - Reset opens after the routing edge (ns)
+        - in1 from its final zero then (uV)
+        - in1 step as the reset opens (mV)
+      * - tt
+        - 1.46
+        - 57
+        - 64
+        - 0.04
+      * - ss_cold
+        - 0.96
+        - 110
+        - 62
+        - 0.04
+      * - ff_hot
+        - 2.06
+        - 35
+        - 112
+        - -0.19
+      * - sf_cold
+        - 1.08
+        - 100
+        - 10
+        - 0.12
+      * - fs_hot
+        - 1.63
+        - 81
+        - 23
+        - 0.04
+
+   With the old 5 um driver the reset opened 12 to 36 ns after the routing edge, and in1 was still
+   0.4 to 1.0 mV from its zero. The time constant of the zero is about 15 ns at tt, 30 ns at
+   ss_cold and 11 ns at ff_hot. The comparator takes about 1.5 uA more than before, and the
+   comparator bench reads its supply as in the results.
+
+   We first kept the CMOS reset pair of the old stages and no cascode. in1 at 0.5 V leaves the
+   PMOS half off, so the NMOS half's charge set in1 1.0 to 2.4 mV low, and the charge that out1
+   took as both stages opened together lifted out2 through the NOR's trip at every corner, so
+   cmp rose for 20 to 300 ns on tests that ended 0. The dummy, the cascode and the later second
+   reset each removed one of these.
 
 Whole converter
 ---------------
@@ -929,6 +1002,39 @@ Thresholds from the swing against a direct search
    turn that was the recovery from the reset's kick, and 1.05 to 1.40 nA at ss_cold. So its
    figures can be off by about 2 nA where a kick or a slow turn sets its trip.
 
+Thresholds read from decisions
+   The swing reading above extrapolated from one test a history, 8 to 20 nA from zero, so a 10%
+   slope error or a late turn moved its threshold by 2 nA. The bench now reads each history's
+   threshold from two tests of opposite decision whose net currents lie no more than 4 nA apart,
+   and takes their midpoint, with half their distance as its uncertainty. The higher net must be
+   the one that decided 1.
+
+   Two tests a history need eight test cycles, each behind a history cycle that decides hard
+   (A + B of 256 or 768 nA from the pins, so that A and B copy C at a net near zero). The
+   sequence is 21 cycles. A lead cycle measures the reference and a residue cycle after it reads
+   C near 384 nA. Then come the eight history and test pairs, a residue cycle after the seventh
+   test that reads C near 0, and two after the eighth that read C near 512 and 1024 nA. A test is
+   filed under the preset decisions of the two cycles before it, which set the reference in each
+   P4. Note that a test's own decision can differ from its preset, so the older of its next
+   test's two decisions is the preset, not what cmp did.
+
+   The reference alone moves a test by three times its error (5 nA at tt in the mismatch draws),
+   so the run sets each history cycle's pins while it runs. It pauses 100 ns into the P4 before
+   each history cycle, with both pins parked on their dummies, and again after that cycle's P1.
+   At the first pause it solves for the pins that put the test on its aim, from the reference
+   measured in the lead's P3 and P4, a pin loss fitted to every pin sample so far, and the mean
+   miss of earlier tests with the same preset. At the second it moves B's pin to make up what A
+   really took. The first test of a history aims half a nA to one side of the middle of the
+   bracket that all earlier tests put on one shared threshold, and its second test aims half a nA
+   to the other side, at least 1.5 nA and at most 3.5 nA from the first. With at least 1 nA, the
+   second test of history 11 at ss_cold and fs_hot landed on the first's side (nominal runs at
+   commit b4be922), because that history's threshold lay about a nA below the others'.
+
+   The first cut aimed every first test at 0 nA and every second test 2 nA past the first, with
+   one offset for both presets and no pin loss. The tests after a preset of 1 then landed 1.3 to
+   1.8 nA low, the test after a 1024 nA pin 1.5 to 3 nA low, and history 01 was bracketed at
+   none of tt, ss_cold and ff_hot.
+
 Real-number model
 -----------------
 
@@ -1064,52 +1170,18 @@ Comparator bench stalled under KLU
 Open failures
 -------------
 
+The comparator entries that stood here (its output latching through the layout, the trip spread
+on one draw at fs_hot, its history at ss_cold and its threshold on the extracted core) came from
+the self-biased comparator and the swing reading. The layout entry Comparator output beside its
+input, and the comparator's redesign and the reading from decisions (Comparator, and Model
+bench), replaced them.
 
-Comparator latched by its own output on the extracted core
-   On the extracted core the comparator holds cmp high after its reset opens in P3, unless the
-   bus then falls by about 50 mV. A scratch copy of the model bench at tt (draw 1) with
-   zero-volt meters on every cell terminal, the reference, the clamp and the comparator's input
-   showed the following. As the reset opens, cmp kicks to 1.15 V, and in1 (the first stage's
-   input) steps from 0.723 V to 0.752 V while cmp_node has moved 3 mV. The loop then latches
-   with cmp at 1.8 V and in1 about 40 mV above its reset level. The test whose net current into
-   bus_sum was -8.7 nA (A 252.98, B 252.92 and the reference 514.64 nA at the end of P3) decided
-   1 with cmp_node 15.8 mV below its parked level. In the test at -28.9 nA cmp stayed high until
-   cmp_node had fallen 58 to 66 mV, 2.3 to 2.45 us into P3. The schematic has no such path.
-
-   The extracted netlist couples cmp to in1 by 4.70 fF. With the 200 fF coupling capacitor,
-   36 fF of wiring and the first stage's gates, in1 carries about 250 fF, so a 1.8 V step of cmp
-   moves in1 by about 34 mV in the direction that holds the decision. In the layout script cmp's
-   trunk runs at a 0.8 um pitch from in1's, and their ch1 tracks are neighbours. A scratch copy
-   of the extracted netlist with that one capacitor moved to ground decides both tests 0, and
-   the whole model bench then passes on draw 1 with thresholds of -2.0 to -2.4 nA at tt, -2.1
-   to -2.7 nA at ff_hot and -1.6 to -2.0 nA at fs_hot. At ss_cold every test decides right, but
-   the trip moves by 1.2 mV between tests, over the 1 mV that the bench allows. That copy keeps
-   the 3.1 fF from out2 to in1, which acts the same way but only once the decision has been
-   made.
-
-   The converter sees the same fault. A scratch transfer deck on the extracted core at tt
-   converts 247, 251, 253 and 255 nA to 128 (ideal 123, 125, 126 and 127). Their first decision
-   lies 2 to 18 nA below the reference and reads 1. The sign-off's three test currents and the
-   transfer sweep on the schematic do not reach it. The layout is not changed here, so the model
-   bench's threshold figures stay unmeasured on the extracted core.
-
-Comparator trip spread on one draw at fs_hot
-   With three-clock input phases, mismatch draw 6 at fs_hot gives no threshold, because its two
-   tests that turn late trip 2.71 and 3.72 mV above the comparator's input at the reset's
-   release, 1.01 mV apart against the 1 mV that the bench allows. The one-clock deck gave 2.71
-   and 3.06 mV on the same draw (``signoff sim signoff/nanoamp.toml model --corner fs_hot
-   --samples 8 -j 2``, commits 61704a5 and dda8242, extracted core). The other seven draws give
-   thresholds of 0.39 to 1.04 nA.
-
-   Scratch copies of both decks of draw 6, run with the .spiceinit that signoff sim writes and
-   printing each test's figures, show that the trip that moved is the test after the decisions
-   01. Its net current into bus_sum rose from 11.96 to 17.84 nA. A now holds 1022.97 nA of its
-   1024 nA input where it held 1019.74 nA, C's residue rises by the same 3.2 nA, and A and B
-   both copy it into the test. The test after 10 stayed near 9.4 nA and tripped at 2.71 mV in
-   both decks. The trip is read where cmp crosses mid-rail, so a bus that ramps faster has moved
-   further by then. The two tests' buses ramp at about 18 and 10 mV/us in the three-clock deck
-   and 12 and 10 mV/us in the one-clock deck, and both pairs fit a delay of 120 to 140 ns, so
-   the spread looks like comparator delay and not a moving trip. This has not been confirmed by a run, and the bench's allowance is not changed.
+Reference current under mismatch
+   Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the
+   model bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
+   against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
+   for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
+   The spread has not been traced to a device yet.
 
 Model bench run time
    Replacing the bench's eleven route drivers with PWL copies of a measured switch_driver did not
@@ -1131,70 +1203,11 @@ Model bench run time
    46 to 73 s of CPU, so a run takes at most about 91 s, and the whole .ci/run took 117 CPU
    minutes.
 
-Reference current under mismatch
-   Without mismatch the reference sinks 512.07 nA at tt. Over the eight mismatch draws of the
-   model bench at tt it sinks 506.8 to 517.2 nA (sigma 2.9 nA), read while C samples with it on,
-   against the 0.2 nA that the error budget gives the reference and the 0.5 nA sigma it assumed
-   for the mirror pair. Each 1 decision subtracts it, so the model takes each draw's own figure.
-   The spread has not been traced to a device yet.
-
-Comparator history at ss_cold
-   At ss_cold the comparator's input swing at the decision edge follows the history cycle more
-   than the net current. On one draw a test of +7.3 nA after a low clamp swung cmp_node by
-   -18 mV and one of +22 nA after a high clamp by +122 mV, and the thresholds that this gives
-   run from -5.8 to +18.8 nA. On three of the five runs (no mismatch, draws 2 and 3) the trip
-   itself moved by 10 to 30 mV between tests, so the model bench gave no figures there. These
-   runs used the standard-Vt route switches that came before the lvt pair. With the lvt pair all
-   eight draws at ss_cold give figures, with thresholds of 2.7 to 4.3 nA (model bench on the
-   core's schematic, commit a06f533).
-
-Comparator threshold on the extracted core
-   The delayed reset leaves the comparator bench (schematic) at 0 wrong decisions and a 1 nA
-   threshold at every corner, and convert counts no wrong decision, but the model bench on the
-   extracted core still gives no threshold on some runs and more than 1 nA on others. Without
-   mismatch it gives 0.16 nA at tt, 0.23 nA at ff_hot and 0.63 nA at fs_hot, and no threshold at
-   ss_cold and sf_cold, where its check finds cmp's turns inconsistent with the swing (extracted
-   core, scratch tree of commit 7e1572b). With the cell's later dummy trim and three-clock input
-   phases in the bench, the .ci/run at commit 1f4bb61 gave a threshold on 30 of the 41 runs, at
-   most 0.96 nA at tt, ff_hot and fs_hot, 2.1 to 4.6 nA on five draws at sf_cold and none at
-   ss_cold. Two causes were shown. At the start of P3 the bus dips
-   by about 3.3 mV and keeps 1.6 mV of it, and the first stage in reset recovers from that slowly,
-   because its current-starved stack carries under 0.1 uA at 1.6 V and -40 C. At tt on the
-   schematic in1 still sat 1.4 mV below its reset level when the reset opened at 32 ns, and
-   0.76 mV below it with the reset opened at 123 ns. The reset's own charge then moves in1 by
-   about -0.4 mV, and the reset's edges kick cmp, which sets some of the bench's late turns (see
-   Thresholds from the swing against a direct search).
-
-   Attempts, each on the model bench without mismatch at tt, ss_cold and ff_hot unless said:
-
-   - The reset opened one routing delay after the routing edges (kept). Taken with the park-node
-     dump below, 33 of the sign-off's 41 runs gave a threshold, from 0.29 to 6.3 nA, against 28
-     of 41 and up to 6.12 nA before.
-   - The reference dumped into the park node (reverted, see Comparator zero taken while the bus
-     switches).
-   - lvt inverter pairs in both stages. On the schematic the check passed at four corners, with
-     0.37 to 1.40 nA, and failed at ff_hot, and the drawn core passed DRC and LVS. On the
-     extracted core tt and ff_hot then failed the check, ss_cold gave 2.9 nA, and only two of the
-     nine runs at tt gave a threshold. lvt in the NMOS or the PMOS alone left ss_cold or ff_hot failing (reverted).
-   - Scratch copies of the extracted netlist with the second stage and the output gates released
-     by a second reset_driver after the first stage, with the first stage's NMOS source at l=1,
-     with 0.5 pF on each of vbp_cmp and vbn_cmp, and with in1's couplings to out2, n2, p2, y and
-     cmp moved to ground. None passed the check at all three corners. The shortened source made
-     the first stage's output drift with stage 2's switching, through the shared vbp_cmp line.
-
-   The fix that these point to is a first stage whose zero settles within a few tens of
-   nanoseconds at 1.6 V and -40 C without a change of its operating point between reset and
-   compare, and a bus step at the start of P3 under 0.5 mV. Neither is built.
-
-   A scratch copy of the bench's measures that prints each test's readings, run on the block
-   deck of ss_cold draw 1 from the .ci/run at commit 516b5be, shows what the check sees there.
-   Both tests that decide 1 turn late: the one at +11.6 nA turns with the swing at 7.04 mV
-   (history 01), the one at +5.9 nA at 5.42 mV (history 10), and the check allows the two trips
-   1 mV apart. Their swings rise at about 10 and 5 mV/us, so a single trip of about 3.7 mV seen
-   through about 0.33 us of comparator delay would give both turns. Two turns are two equations
-   for those two unknowns, so they fit exactly and do not test the idea: the delay is a guess
-   that no run has shown. The bench reads a trip at the instant cmp turns and takes no delay. A
-   reading that fits the comparator's delay from the turns, and takes each test's swing that
-   much before the decision edge, might give a consistent threshold at the cold corners, but the
-   delay would first have to be shown (for example on a test with three or more late turns) and
-   the reading checked against a direct search at every corner. It was not built.
+   The model's records now run as a Verilator build made once by ``make model-sim``, which takes
+   0.5 s of CPU a run where Icarus took about 25 s. The seeded generator is written out in the
+   model, so a seed gives the record that Icarus gave, and the 60 records of one CI run were
+   reproduced exactly. The block deck grew from 12 to 21 cycles for the threshold reading, and
+   its CPU time grows about in step with the number of cycles: a scratch deck with eight more
+   cycles took 182 s against 105 s for the 12-cycle deck, side by side at tt. ``.options
+   bypass=1`` cut a block deck's CPU time by 23% and ``trtol=14`` by 15%, but moved held errors in
+   the table by up to 0.10 and 0.055 nA, so neither was taken.
