@@ -12,6 +12,9 @@ let reference_p3 = missing
 let reference_p4 = missing
 let offset_sum = vector(2)*0
 let offset_count = vector(2)*0
+let miss_sum = 0
+let miss_count = 0
+let correction = vector(cycles)*0
 let sum_needed = 0
 
 * pin loss, sampled against applied current, fitted over every pin sample so far
@@ -135,6 +138,10 @@ while p < pauses
         let predicted = 2*(taken_a[j - 1] + taken_b[j - 1] - d*reference_p4) - reference_p3
         let offset_sum[d] = offset_sum[d] + steer_net[j] - predicted
         let offset_count[d] = offset_count[d] + 1
+        if test[j] > 0
+          let miss_sum = miss_sum + steer_net[j] - aim[j] + correction[j]
+          let miss_count = miss_count + 1
+        end
       end
       let learned[j] = 1
     end
@@ -150,6 +157,15 @@ while p < pauses
   if offset_count[d] > 0
     let offset = offset_sum[d]/offset_count[d]
   end
+
+  * Tests landed off their aims by much the same amount at a corner (about +0.5 nA at fs_hot),
+  * which the offset, taken against the pins that A and B really took, does not see. The mean
+  * of that part of the miss over the tests so far is added to it.
+  let extra = 0
+  if miss_count > 0
+    let extra = miss_sum/miss_count
+  end
+  let offset = offset + extra
 
   if pause_kind[p] = 1
     * target of the test that follows
@@ -210,6 +226,7 @@ while p < pauses
       end
     end
     let aim[t] = target
+    let correction[t] = extra
 
     * pins that the cells take as the sum the test needs, the shift split evenly
     let sum_needed = (target - offset + reference_p3)/2 + d*reference_p4

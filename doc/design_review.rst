@@ -357,3 +357,46 @@ sampling drivers on their real loads (the reset opens 10.3 ns after the last rou
 at ff_hot and 30.4 ns at ss_cold, and closes 8.7 and 24.6 ns after cmp_in opens in P4; sf_cold
 and fs_hot lie between), and the first frame after wake, read but not run. Its park node and
 reference figures were for the park-node dump and no longer apply.
+
+Review of the fourth landing
+----------------------------
+
+The landing with the real-number model (commit e3f103a) was read again with one whole ``.ci/run``
+on a clean clone. Two of its cases are repaired here. The others, on the cells' noise and the
+sndr row, stay with that row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - T3
+     - The model bench read each threshold by extrapolation from one test 8 to 20 nA from zero,
+       with a fitted slope and a trip read where cmp turned late, and a direct search at tt put
+       the thresholds 1 to 3 nA from its figures. At ss_cold and on three draws at sf_cold it
+       read none, so the model did not run there. The comparator's first stage, a self-biased
+       CMOS stack, carried under 0.1 uA in reset at 1.6 V and -40 C and had not settled its zero
+       when the reset opened.
+     - high
+     - A cascoded NMOS common source on a vbp_cmp source, diode-connected in reset at its
+       compare current, a second stage released a few ns later, and a slower reset driver, so
+       in1 is within 0.11 mV of its zero as the reset opens at every corner (design notes, First
+       stage that did not settle at the cold corners). The model bench reads each history's
+       threshold between two tests of opposite decision at most 4 nA apart, aimed while the
+       run goes (design notes, Thresholds read from decisions).
+     - comparator bench at the five corners; model bench (threshold_worst_na on every run);
+       make thresholds (direct search, results)
+   * - T4
+     - model_agreement could not fail for a threshold error under about 100 nA, since the three
+       convert inputs keep every decision at least 128 nA from zero, and it ran only where the
+       model ran. C's table had no point between 266 and 1024 nA.
+     - medium
+     - The model bench runs at every corner and draw, so model_agreement is measured at all
+       five corners. make transfer-model runs the model on transfer_4's five near-decision
+       inputs beside the transistors at each corner. C's table gains reads near 0, 384 and
+       512 nA.
+     - convert (model_agreement); make transfer-model (results)

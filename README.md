@@ -29,9 +29,11 @@ each decision at the edge that ends P3 and loads the code at the end of the fram
 Only A, B, the reference and C are on bus_sum while C samples. The clamp that limits the bus in P3
 rests on the park node in P4 and returns with bus_sum's own park in P1. Each cell's memory cascode
 is regulated by a one-transistor booster, so a held cell delivers the same current at whatever
-terminal voltage the next cell samples at. The comparator's reset has a slower driver than the
-routing switches, so it opens after the routing edges of P3 and the comparator takes its zero on a
-bus that has stopped switching.
+terminal voltage the next cell samples at. The comparator's first stage is a cascoded common
+source on a bias current, diode-connected while in reset, so its zero settles within a few tens
+of nanoseconds at every corner. Its reset has a slower driver than the routing switches, so it
+opens after the routing edges of P3 and the comparator takes its zero on a bus that has stopped
+switching.
 
 ## Results
 
@@ -97,7 +99,7 @@ crossings of the specification's ranges and the comparator bench are in `doc/res
 
 ## Getting started
 
-The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+The machine needs ngspice 45 with d_cosim, Verilator (for the sequencer and the model), Icarus Verilog, Magic, Netgen, KLayout,
 Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the
 SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is required:
 the test command ends in `signoff run`, and only a run whose last line reads SIGNOFF PASS is
@@ -144,9 +146,13 @@ clean tree. `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner.
 draws the core, and the longer runs that stay out of CI are `make transfer`, `make switch`,
 `make crossings` and `make noise`, which prints one cell's sampled noise and the noise that a
 held cell hands on, from .noise, at the five corners. `make model` runs the model bench at the
-five corners, eight mismatch draws each, as the sign-off does, `make plots` redraws the
-datasheet's model curves, and `make flow` takes the sequencer through the stock OpenROAD flow
-(about 3 minutes) and prints its violations, slacks and power.
+five corners, eight mismatch draws each, as the sign-off does, `make thresholds` searches each
+history's comparator threshold directly with a bench current at the five corners,
+`make transfer-model` converts transfer_4's five near-decision inputs at the five corners with
+the model's codes beside the transistors', `make plots` redraws the datasheet's model curves, and
+`make flow` takes the sequencer through the stock OpenROAD flow (about 3 minutes) and prints its
+violations, slacks and power. `make model-sim` builds the model's Verilator binary, which the
+model bench runs and every target that needs it builds first.
 
 ## Repository
 
