@@ -7,7 +7,7 @@ RTL := rtl/nanoamp_seq.sv rtl/nanoamp_cosim.v
 MODEL_SIM := build/model/model_bench
 MODEL_SOURCES := model/model_bench.sv rtl/nanoamp_seq.sv model/nanoamp_analog.sv
 
-.PHONY: all cosim model-sim lint convert bench transfer crossings model plots switch noise flow layout layout-plot test signoff lock clean
+.PHONY: all cosim model-sim lint convert bench transfer crossings model plots switch noise thresholds transfer-model flow layout layout-plot test signoff lock clean
 
 all: cosim model-sim
 
@@ -84,6 +84,34 @@ transfer: cosim layout
 		status=$$?; grep -h "^input" build/signoff/transfer_$$0_$$1/spec/transfer_$$1/$$0/run.log; \
 		tail -n 3 build/signoff/transfer_$$0_$$1.log; exit $$status'
 
+# transfer_4's five inputs near a decision threshold at every corner on the extracted core, with
+# the model's codes from its block runs at the same corner, kept out of CI
+# Each run is judged by its files, so a miss stays in the table and the target fails only where
+# the transistors or the model gave no codes.
+TRANSFER_MODEL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
+transfer-model: cosim layout $(MODEL_SIM)
+	@mkdir -p build/signoff
+	@echo "converting transfer_4 at $(TRANSFER_MODEL_CORNERS) with the model beside, which takes about a quarter of an hour (logs in build/signoff/transfer_model_*.log)"
+	@echo $(TRANSFER_MODEL_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c 'rm -rf build/signoff/transfer_model_{}; \
+		$(SIGNOFF) sim $(CONFIG) transfer_4 --corner {} --out build/signoff/transfer_model_{} \
+		> build/signoff/transfer_model_{}.log 2>&1 || true'
+	@status=0; printf '%-8s %9s %11s %6s %6s %5s\n' corner input_na transistors model ideal diff; \
+	for corner in $(TRANSFER_MODEL_CORNERS); do \
+		folder=build/signoff/transfer_model_$$corner/spec/transfer_4/$$corner; \
+		if ! grep -q -s '^transfer_error_lsb = ' $$folder/run.log; then \
+			tail -n 3 build/signoff/transfer_model_$$corner.log | sed "s/^/$$corner: /"; \
+			echo "$$corner: no complete set of transistor codes"; status=1; continue; \
+		fi; \
+		{ grep -s '^model input ' $$folder/post.log; grep '^input ' $$folder/run.log; } | awk -v corner=$$corner ' \
+			$$1 == "model" { model[$$3] = $$6 + 0; next } \
+			!($$2 in model) { printf "%-8s %9s %11d %6s %6d %5s\n", corner, $$2, $$5, "none", $$7, "none"; missing = 1; next } \
+			{ difference = model[$$2] - $$5; printf "%-8s %9s %11d %6d %6d %5d\n", corner, $$2, $$5, model[$$2], $$7, difference; \
+				if (difference < 0) difference = -difference; if (difference > worst) worst = difference } \
+			END { if (missing) exit 1; printf "%-8s worst model-transistor difference %d LSB\n", corner, worst }' \
+		|| { status=1; grep -s -h 'not measured' $$folder/post.log | sed "s/^/$$corner: /" \
+			|| echo "$$corner: the model gave no codes, see $$folder/post.log"; }; \
+	done; exit $$status
+
 # each block's short benches once at the crossings in benches/crossings.toml, kept out of CI
 CROSSINGS := ff_1v6_hot ss_2v0_cold ss_rc_low ff_rc_high
 CROSSING_BENCHES := loop hold doubling bias_start switch comparator ref_sink
@@ -127,6 +155,28 @@ noise:
 		echo "== $$bench $$corner"; \
 		grep -E '^[a-z_]+ = ' build/signoff/$${bench}_$$corner/spec/$$bench/$$corner/run.log || status=1; \
 	done; done; exit $$status
+
+# each history's comparator threshold at every corner without mismatch, searched with a bench
+# current into bus_sum, kept out of CI
+# The table is printed from each run's thresholds.csv, and a history without a bracket fails the target.
+THRESHOLD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+thresholds: layout
+	@mkdir -p build/signoff
+	@echo "searching the thresholds at $(THRESHOLD_CORNERS), which takes 20 to 40 minutes (logs in build/signoff/thresholds_*.log)"
+	@status=0; echo $(THRESHOLD_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c '$(SIGNOFF) sim $(CONFIG) thresholds \
+		--corner {} --samples 0 --out build/signoff/thresholds_{} > build/signoff/thresholds_{}.log 2>&1 || \
+		{ tail -n 3 build/signoff/thresholds_{}.log; exit 1; }' || status=1; \
+	printf '%-8s %-7s %12s  %s\n' corner history threshold_na bracket; \
+	for corner in $(THRESHOLD_CORNERS); do \
+		table=build/signoff/thresholds_$$corner/spec/thresholds/$$corner/thresholds.csv; \
+		for history in 00 01 10 11; do \
+			row=$$(grep -s "^$$history," $$table) || { status=1; row=$$history,none; }; \
+			printf '%s\n' "$$row" | awk -F, -v corner=$$corner 'function volts(v) { return v < 5e-4 && v > -5e-4 ? 0 : v } \
+				NF < 7 { printf "%-8s %-7s %12s  no bracket\n", corner, $$1, "none"; next } \
+				{ printf "%-8s %-7s %12.3f  %.3f nA gave 0 (cmp %.3f V), %.3f nA gave 1 (cmp %.3f V)\n", \
+					corner, $$1, $$2, $$3, volts($$4), $$5, volts($$6) }'; \
+		done; \
+	done; exit $$status
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (run folder build/flow)
 flow:
