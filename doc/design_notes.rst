@@ -561,8 +561,8 @@ First stage that did not settle at the cold corners
 
    With the old 5 um driver the reset opened 12 to 36 ns after the routing edge, and in1 was still
    0.4 to 1.0 mV from its zero. The time constant of the zero is about 15 ns at tt, 30 ns at
-   ss_cold and 11 ns at ff_hot. The comparator takes about 1.5 uA more than before, and the
-   comparator bench reads its supply as in the results.
+   ss_cold and 11 ns at ff_hot. The comparator bench reads 2.65 uA of supply at tt against
+   1.24 uA for the self-biased comparator (results).
 
    We first kept the CMOS reset pair of the old stages and no cascode. in1 at 0.5 V leaves the
    PMOS half off, so the NMOS half's charge set in1 1.0 to 2.4 mV low, and the charge that out1

@@ -1709,3 +1709,120 @@ of commit dda8242 and with that of 521c67d.
 
 The other corners of the noise decks, the model bench, the transfer sweep, the crossings and the
 whole .ci/run were not run on the trimmed cell.
+
+Comparator with a biased first stage
+------------------------------------
+
+The comparator's first stage is a cascoded common source on a vbp_cmp source, diode-connected in
+reset (design notes, First stage that did not settle at the cold corners, which also gives the
+stage's current and its zero as the reset opens at each corner). The comparator bench now moves
+each bus's second test onto its aim after the first, and judges every decision whose net current
+is at least 0.9 nA. ``signoff sim signoff/nanoamp.toml comparator --corner C`` at commit 7aafe70,
+on the cells' and the comparator's schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_errors
+     - threshold_na
+     - supply_ua
+     - -1 and +1 nA tests, as they landed (nA)
+   * - tt
+     - 0
+     - 1
+     - 2.65
+     - -1.051, +0.951
+   * - ss_cold
+     - 0
+     - 1
+     - 1.75
+     - -0.997, +1.007
+   * - ff_hot
+     - 0
+     - 1
+     - 3.87
+     - -1.015, +0.984
+   * - sf_cold
+     - 0
+     - 1
+     - 1.97
+     - -1.073, +0.931
+   * - fs_hot
+     - 0
+     - 1
+     - 3.00
+     - -1.095, +0.899
+
+At fs_hot the +1 nA test landed at 0.899 nA, under the bench's 0.9 nA, so it was not judged. It
+decided 1. The comparator takes 1.4 uA more than the self-biased one at tt (1.24 uA) and 0.9 uA
+more at ff_hot (2.98 uA).
+
+The model bench's readings without mismatch, on the extracted core, each history's threshold as
+the midpoint of its two tests with half their distance (``signoff sim signoff/nanoamp.toml model
+--corner C --samples 0``). The tt, ff_hot and sf_cold runs are from commit b4be922, whose second
+tests could land 1 nA from the first, and the ss_cold and fs_hot runs from commit 8d70f80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 00 (nA)
+     - 01 (nA)
+     - 10 (nA)
+     - 11 (nA)
+   * - tt
+     - 0.38 +- 0.61
+     - 0.11 +- 0.33
+     - -0.14 +- 0.44
+     - 0.46 +- 0.71
+   * - ss_cold
+     - 0.39 +- 0.62
+     - 0.40 +- 0.81
+     - 0.80 +- 0.49
+     - 0.23 +- 0.86
+   * - ff_hot
+     - 0.78 +- 0.28
+     - 0.84 +- 0.29
+     - 1.03 +- 0.51
+     - 1.27 +- 0.71
+   * - sf_cold
+     - 0.35 +- 0.57
+     - 0.58 +- 0.53
+     - 0.01 +- 0.46
+     - 0.50 +- 0.53
+   * - fs_hot
+     - -0.06 +- 0.67
+     - 0.41 +- 0.60
+     - 0.10 +- 1.03
+     - 0.07 +- 1.03
+
+At ff_hot every test that decided 0 lay below 0.57 nA and every one that decided 1 above
+1.06 nA, so all four thresholds there lie between those two, and the midpoints over 1 nA come
+from the width of their own brackets.
+
+At the two crossings, ``signoff sim build/crossings.toml comparator --corner C`` at the same
+commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - decision_errors
+     - threshold_na
+     - supply_ua
+     - -1 and +1 nA tests, as they landed (nA)
+   * - ff, 1.6 V, 85 C
+     - 0
+     - 1
+     - 2.99
+     - -1.106, +0.887
+   * - ss, 2.0 V, -40 C
+     - 2
+     - 8
+     - 2.29
+     - -1.043, +0.954
+
+At ss, 2.0 V, -40 C the +0.95 nA and +1.08 nA tests decided 0 and the +1.96 nA test decided 1,
+so the threshold there lies between 1.08 and 1.96 nA. It stays on the pending list. At ff, 1.6 V,
+85 C the +1 nA test landed at 0.887 nA, was not judged, and decided 1.
