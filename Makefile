@@ -91,7 +91,7 @@ transfer: cosim layout
 TRANSFER_MODEL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
 transfer-model: cosim layout $(MODEL_SIM)
 	@mkdir -p build/signoff
-	@echo "converting transfer_4 at $(TRANSFER_MODEL_CORNERS) with the model beside, which takes about a quarter of an hour (logs in build/signoff/transfer_model_*.log)"
+	@echo "converting transfer_4 at $(TRANSFER_MODEL_CORNERS) with the model beside, which takes about half an hour (logs in build/signoff/transfer_model_*.log)"
 	@echo $(TRANSFER_MODEL_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c 'rm -rf build/signoff/transfer_model_{}; \
 		$(SIGNOFF) sim $(CONFIG) transfer_4 --corner {} --out build/signoff/transfer_model_{} \
 		> build/signoff/transfer_model_{}.log 2>&1 || true'

@@ -1826,3 +1826,44 @@ commit:
 At ss, 2.0 V, -40 C the +0.95 nA and +1.08 nA tests decided 0 and the +1.96 nA test decided 1,
 so the threshold there lies between 1.08 and 1.96 nA. It stays on the pending list. At ff, 1.6 V,
 85 C the +1 nA test landed at 0.887 nA, was not judged, and decided 1.
+
+Model against the transistors near the decisions
+------------------------------------------------
+
+``make transfer-model`` converts transfer_4's five inputs, whose bit-0 or bit-1 decision lies
+within 6 nA of zero, on the extracted core at the five corners, and runs the model without noise
+on the same inputs from the model bench's block decks at the same corner. Cells, layout and model
+bench as at commit 789bac5, one run of about 28 CPU minutes a corner on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor codes (127.3, 128.7, 383.3, 384.7, 254.5 nA)
+     - Model codes
+     - Worst difference (LSB)
+   * - tt
+     - 63, 64, 191, 192, 126
+     - 63, 64, 191, 192, 126
+     - 0
+   * - ss_cold
+     - 63, 64, 191, 192, 127
+     - 63, 64, 191, 192, 127
+     - 0
+   * - ff_hot
+     - 63, 63, 191, 191, 126
+     - 63, 63, 190, 191, 126
+     - 1
+   * - sf_cold
+     - 63, 64, 191, 191, 126
+     - 63, 64, 191, 191, 126
+     - 0
+   * - fs_hot
+     - 63, 64, 191, 192, 127
+     - 63, 64, 191, 192, 127
+     - 0
+
+The ideal codes are 63, 64, 191, 192 and 127. The transistors are 1 LSB low at 254.5 nA at tt,
+ff_hot and sf_cold, at 384.7 nA at ff_hot and sf_cold, and at 128.7 nA at ff_hot, and the model
+gives every one of these. Its one miss is 383.3 nA at ff_hot, 190 against 191, where bit 1's
+decision lies within 3 nA of zero and ff_hot's thresholds lie between 0.57 and 1.06 nA.
