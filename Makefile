@@ -162,7 +162,7 @@ noise:
 THRESHOLD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 thresholds: layout
 	@mkdir -p build/signoff
-	@echo "searching the thresholds at $(THRESHOLD_CORNERS), which takes 20 to 40 minutes (logs in build/signoff/thresholds_*.log)"
+	@echo "searching the thresholds at $(THRESHOLD_CORNERS), which takes 20 to 45 minutes (logs in build/signoff/thresholds_*.log)"
 	@status=0; echo $(THRESHOLD_CORNERS) | tr ' ' '\n' | xargs -P 5 -I '{}' sh -c '$(SIGNOFF) sim $(CONFIG) thresholds \
 		--corner {} --samples 0 --out build/signoff/thresholds_{} > build/signoff/thresholds_{}.log 2>&1 || \
 		{ tail -n 3 build/signoff/thresholds_{}.log; exit 1; }' || status=1; \

@@ -1867,3 +1867,59 @@ The ideal codes are 63, 64, 191, 192 and 127. The transistors are 1 LSB low at 2
 ff_hot and sf_cold, at 384.7 nA at ff_hot and sf_cold, and at 128.7 nA at ff_hot, and the model
 gives every one of these. Its one miss is 383.3 nA at ff_hot, 190 against 191, where bit 1's
 decision lies within 3 nA of zero and ff_hot's thresholds lie between 0.57 and 1.06 nA.
+
+Direct threshold search
+-----------------------
+
+``make thresholds`` searches each history's threshold with a bench current into bus_sum, from a
+source of 100 MOhm and 10 fF, after two input cycles that decide the history hard and before a
+residue test whose own net is near zero. Each step is one transient over the four histories, and
+the search stops when a 0 and a 1 lie within 0.25 nA of net current (A + B - reference +
+injected, at the end of P3). Without mismatch, on the extracted core, from a clean clone at
+commit 47c45f9 (the comparator as in this section's other runs). Each entry is the midpoint, with
+the nets that decided 0 and 1 (nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 00
+     - 01
+     - 10
+     - 11
+   * - tt
+     - 0.24 (0.19, 0.28)
+     - 0.25 (0.14, 0.37)
+     - 0.31 (0.26, 0.36)
+     - 0.65 (0.61, 0.69)
+   * - ss_cold
+     - -0.06 (-0.15, 0.04)
+     - -0.02 (-0.11, 0.08)
+     - -0.06 (-0.16, 0.04)
+     - -0.02 (-0.12, 0.08)
+   * - ff_hot
+     - 0.70 (0.66, 0.75)
+     - 1.13 (1.01, 1.24)
+     - 0.62 (0.51, 0.74)
+     - 0.60 (0.51, 0.69)
+   * - sf_cold
+     - 0.40 (0.30, 0.51)
+     - 0.05 (-0.04, 0.13)
+     - 0.40 (0.29, 0.51)
+     - 0.04 (-0.05, 0.14)
+   * - fs_hot
+     - -0.07 (-0.16, 0.03)
+     - 0.18 (0.11, 0.24)
+     - -0.04 (-0.13, 0.05)
+     - 0.07 (-0.03, 0.18)
+
+At tt, history 01, cmp read 1.19 V on the test that decided 1, which the search flags as not
+settled. The five corners took 42 minutes of wall time on a loaded machine, 15 to 27 CPU minutes
+each. The same search on the self-biased comparator (commit da96c35) gave 0.01 to 0.09 nA at tt,
+1.71 to 1.91 nA at ss_cold and sf_cold, 0.00 to 0.12 nA at ff_hot and -0.24 to -0.12 nA at
+fs_hot.
+
+The model bench's midpoints (Comparator with a biased first stage) lie within their own
+brackets of these, except history 10 at ss_cold (0.80 +- 0.49 nA against -0.06 nA). The two
+benches differ in what comes before a test: here two hard cycles and C at 256 nA, there the
+preset of the previous test and a hard history cycle. Only ff_hot's history 01 lies over 1 nA.
