@@ -82,6 +82,13 @@ signoff/nanoamp.toml also catches its two planted faults: a bias generator timer
 tenth of its width (bias_startup) and a sequencer that registers each decision one clock late
 (logic_bench). The core takes 16,504 um2.
 
+With the comparator's biased first stage and the thresholds read from decisions (a whole
+.ci/run on a clean clone of commit 2dbf7ec, run on a loaded machine), convert gives the same codes
+at every corner with no wrong decision, and the model gives the transistors' codes at all five
+corners (model_diff_lsb = 0 at each). On transfer_4's five near-decision inputs the model misses
+the transistors by 1 LSB at one input at ff_hot and nowhere else (`make transfer-model`). The
+rest of this paragraph and the table describe the run at commit f14a4ae.
+
 The model gives the transistors' codes at tt, ff_hot and fs_hot, the 1 LSB misses at ff_hot
 included, and all 20 codes of the transfer sweep at tt. Its SNDR lies between 42.85 and
 43.92 dB wherever it runs, against the sndr row's 44 dB, and 49.7 dB at tt without noise, so the
