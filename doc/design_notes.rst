@@ -1030,6 +1030,12 @@ Thresholds read from decisions
    second test of history 11 at ss_cold and fs_hot landed on the first's side (nominal runs at
    commit b4be922), because that history's threshold lay about a nA below the others'.
 
+   With mismatch the reading still fails on some draws. In the .ci/run at commit 2dbf7ec both
+   tests of history 00 decided 0 on ss_cold draws 1, 3 and 6, the first 1.1 to 1.3 nA below its
+   aim and the second at 0.08 to 0.27 nA, so the model did not run there. The first test of the
+   run has no earlier miss to learn from, and its history's threshold lay above the second's
+   landing. This stays on the pending list (model_thresholds).
+
    The first cut aimed every first test at 0 nA and every second test 2 nA past the first, with
    one offset for both presets and no pin loss. The tests after a preset of 1 then landed 1.3 to
    1.8 nA low, the test after a 1024 nA pin 1.5 to 3 nA low, and history 01 was bracketed at
