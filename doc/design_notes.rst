@@ -1032,9 +1032,9 @@ Thresholds read from decisions
 
    With mismatch the reading still fails on some draws. In the .ci/run at commit 2dbf7ec both
    tests of history 00 decided 0 on ss_cold draws 1, 3 and 6, the first 1.1 to 1.3 nA below its
-   aim and the second at 0.08 to 0.27 nA, so the model did not run there. The first test of the
-   run has no earlier miss to learn from, and its history's threshold lay above the second's
-   landing. This stays on the pending list (model_thresholds).
+   aim and the second at 0.08 to 0.27 nA, so the model did not run there. History 00's first test
+   is the run's second test, with one earlier miss to learn from, and the history's threshold
+   lay above where its second test landed. This stays on the pending list (model_thresholds).
 
    The first cut aimed every first test at 0 nA and every second test 2 nA past the first, with
    one offset for both presets and no pin loss. The tests after a preset of 1 then landed 1.3 to
