@@ -565,8 +565,8 @@ First stage that did not settle at the cold corners
    1.24 uA for the self-biased comparator (results).
 
    We first kept the CMOS reset pair of the old stages and no cascode. in1 at 0.5 V leaves the
-   PMOS half off, so the NMOS half's charge set in1 1.0 to 2.4 mV low, and the charge that out1
-   took as both stages opened together lifted out2 through the NOR's trip at every corner, so
+   PMOS half off, so the NMOS half's charge set in1 1.5 to 2.9 mV low, and the charge that out1
+   took as both stages opened together lifted out2 through the NOR's trip at tt and ss_cold, so
    cmp rose for 20 to 300 ns on tests that ended 0. The dummy, the cascode and the later second
    reset each removed one of these.
 
