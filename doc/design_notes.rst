@@ -1217,3 +1217,10 @@ Model bench run time
    cycles took 182 s against 105 s for the 12-cycle deck, side by side at tt. ``.options
    bypass=1`` cut a block deck's CPU time by 23% and ``trtol=14`` by 15%, but moved held errors in
    the table by up to 0.10 and 0.055 nA, so neither was taken.
+
+   In the .ci/run at commit 2dbf7ec the 21-cycle block deck took 290 to 350 s of CPU a run with
+   eight runs at once on eight cores. The 12-cycle deck took 157 to 200 s under a similar load
+   (the convert posts of a .ci/run at commit e3f103a beside other simulations), so the threshold
+   reading costs about 1.7 to 1.9 times the old deck's CPU time. That is the main reason a whole
+   .ci/run is now dearer than at commit e3f103a, the CPU time that the Verilator model saves
+   notwithstanding.
