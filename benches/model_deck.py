@@ -169,12 +169,9 @@ def control(rows, ends, table, root):
     return lines
 
 
-def deck(sequence, header, netlist, root, table):
-    rows = nominal(sequence)
-    ends = phase_ends(sequence)
-    levels = states(sequence)
-    lines = ["model: cell held errors, comparator thresholds and reference current for the real-number model",
-             f".include {header}", f".include {netlist}"]
+def circuit(title, header, netlist, root, levels):
+    """Title, models, the model bench's circuit and the phase controls of every clock."""
+    lines = [title, f".include {header}", f".include {netlist}"]
     with open(netlist) as handle:
         if ".subckt nanoamp_core " not in handle.read().lower():
             lines.append(f".include {root}/cells/nanoamp_core.spice")
@@ -185,6 +182,15 @@ def deck(sequence, header, netlist, root, table):
     for name in DRIVEN:
         lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
     lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
+    return lines
+
+
+def deck(sequence, header, netlist, root, table):
+    rows = nominal(sequence)
+    ends = phase_ends(sequence)
+    levels = states(sequence)
+    lines = circuit("model: cell held errors, comparator thresholds and reference current for the real-number model",
+                    header, netlist, root, levels)
 
     # The run control alters these before each history cycle, so they start at the lead's pins.
     lines.append(f"IIN_A iin_a 0 dc {rows[0]['a']:.6g}n")

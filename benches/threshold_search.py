@@ -2,7 +2,7 @@
 import os
 import sys
 
-from model_deck import DRIVEN, input_source, nominal, phase_ends, pwl, states
+from model_deck import circuit, input_source, nominal, phase_ends, states
 
 HISTORIES = ["00", "01", "10", "11"]
 
@@ -64,18 +64,8 @@ def deck(header, netlist, root, table):
         else:
             assert abs(row["net"]) >= 200.0
 
-    lines = ["threshold_search: comparator threshold after each pair of decisions, by a bench current into bus_sum",
-             f".include {header}", f".include {netlist}"]
-    with open(netlist) as handle:
-        if ".subckt nanoamp_core " not in handle.read().lower():
-            lines.append(f".include {root}/cells/nanoamp_core.spice")
-    lines.append(f".include {root}/benches/model.sp")
-
-    lines.append("")
-    lines.append("* phase controls")
-    for name in DRIVEN:
-        lines.append(f"V_{name} {name} 0 pwl({pwl([name in s for s in levels])})")
-    lines.append(f"V_sum sum 0 pwl({pwl(['a_sum' in s for s in levels])})")
+    lines = circuit("threshold_search: comparator threshold after each pair of decisions, by a bench current into bus_sum",
+                    header, netlist, root, levels)
     lines.append(f"IIN_A iin_a 0 pwl({input_source(rows, ends, 'a')})")
     lines.append(f"IIN_B iin_b 0 pwl({input_source(rows, ends, 'b')})")
 
