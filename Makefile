@@ -54,19 +54,19 @@ doc/nanoamp_core_layout.png: $(LAYOUT) layout/plot_layout.py
 lint:
 	verilator --lint-only -Wall --top-module nanoamp_seq rtl/nanoamp_seq.sv
 
-# main job: the three test currents at typical
+# main job: the three test currents at typical, 509 nA both first after reset and last
 # signoff sim also judges model_agreement, which convert's post script feeds from the model and which
 # stays unmeasured where the model bench reads no comparator threshold, so the run is judged by the
-# deck's own result lines: three codes and code_error_lsb.
+# deck's own result lines: four codes and code_error_lsb.
 CONVERT_OUT := build/signoff/convert
 convert: cosim layout $(MODEL_SIM)
 	@rm -rf $(CONVERT_OUT) && mkdir -p build/signoff
-	@echo "converting 341, 3 and 509 nA at tt, which takes several minutes (log in $(CONVERT_OUT).log)"
+	@echo "converting 509, 341, 3 and 509 nA at tt, which takes several minutes (log in $(CONVERT_OUT).log)"
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt --out $(CONVERT_OUT) > $(CONVERT_OUT).log 2>&1; \
 	status=$$?; \
 	log=$(CONVERT_OUT)/spec/convert/tt/run.log; \
 	results=$$(grep -s -E '^input [0-9.]+ nA code [01]{8} \([0-9]+\) ideal [0-9]+$$' $$log); \
-	if [ "$$(printf '%s\n' "$$results" | grep -c .)" -ne 3 ] || ! grep -q -s '^code_error_lsb = ' $$log; then \
+	if [ "$$(printf '%s\n' "$$results" | grep -c .)" -ne 4 ] || ! grep -q -s '^code_error_lsb = ' $$log; then \
 		tail -n 20 $(CONVERT_OUT).log; \
 		echo "convert gave no complete result (signoff sim exit status $$status)"; \
 		exit 1; \

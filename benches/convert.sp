@@ -1,4 +1,4 @@
-convert: three conversions of 341, 3 and 509 nA on the whole converter
+convert: four conversions of 509, 341, 3 and 509 nA on the whole converter
 .include benches/converter_harness.inc
 .include cells/nanoamp_core.spice
 .include cells/nanoamp_analog.spice
@@ -12,9 +12,10 @@ Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 Vpd pd 0 0
 
 * input steps land mid-frame, after both sampling phases
-IIN iin 0 pwl(0 341n 116.25u 341n 116.35u 3n 206.25u 3n 206.35u 509n)
+* 509 nA comes first after reset, while the bias is still settling, and again in the last frame.
+IIN iin 0 pwl(0 509n 116.25u 509n 116.35u 341n 206.25u 341n 206.35u 3n 296.25u 3n 296.35u 509n)
 
-.tran 20n 345u 0 50n
+.tran 20n 435u 0 50n
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cmp) v(vdd)
 
 * device currents on bus_sum, read from each switch's drain current and the sign of its vds
@@ -32,21 +33,23 @@ let vh = v(vdd)[0]/2
 let vlow = 0.6*vh
 let vhigh = 1.4*vh
 
-* inputs of the three frames
-let pin = vector(3)
-let pin[0] = 341n
-let pin[1] = 3n
-let pin[2] = 509n
+* inputs of the four frames
+let pin = vector(4)
+let pin[0] = 509n
+let pin[1] = 341n
+let pin[2] = 3n
+let pin[3] = 509n
 
-* codes at the three valid pulses
-let ideal = vector(3)
-let ideal[0] = 170
-let ideal[1] = 1
-let ideal[2] = 254
+* codes at the four valid pulses
+let ideal = vector(4)
+let ideal[0] = 254
+let ideal[1] = 170
+let ideal[2] = 1
+let ideal[3] = 254
 let worst = 0
 let missing = 0
 let n = 0
-while n < 3
+while n < 4
   let edge = n + 1
   let tvalid = 0
   meas tran tvalid when v(valid)=$&vh rise=$&edge
@@ -118,7 +121,7 @@ let term_min = 10
 let term_max = -10
 let unread = 0
 let f = 0
-while f < 3
+while f < 4
   let k = 0
   while k < 8
     let tp3 = frame_start + 90u*f + (7 + 4*k)*2.5u - 2n

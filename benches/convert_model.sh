@@ -14,8 +14,8 @@ stop() {
 }
 
 results=$(grep -E '^input [0-9.]+ nA code [01]{8} \([0-9]+\) ideal [0-9]+$' "$run/run.log" || true)
-if [ "$(printf '%s\n' "$results" | grep -c .)" -ne 3 ]; then
-    stop "convert printed $(printf '%s\n' "$results" | grep -c .) codes, not three"
+if [ "$(printf '%s\n' "$results" | grep -c .)" -ne 4 ]; then
+    stop "convert printed $(printf '%s\n' "$results" | grep -c .) codes, not four"
 fi
 printf '%s\n' "$results" | awk '{print $2}' > "$work/levels.txt"
 
@@ -47,7 +47,7 @@ awk '
         rows++
     }
     END {
-        if (bad || rows != 3) {
+        if (bad || rows != 4) {
             print "model_diff_lsb not measured: the model codes do not pair with the transistor codes"
             exit 0
         }
