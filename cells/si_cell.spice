@@ -31,14 +31,16 @@ XCH g vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * sampling switch
 * lvt NMOS because the hold node sits up to 1.15 V, where a standard device is nearly off at 1.6 V and -40 C
-XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSN t s g vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
+* The NMOS is a little over twice its dummy and the PMOS wider still. What their dummies leave
+* sets the offset of every transfer, within 0.1 nA for A and B at tt, and the PMOS share holds fs_hot back
+* toward the cold corners.
+XSP t sb g vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * dummy switch
-* NMOS half trimmed on the hold bench at the five corners (extracted core). The halves drift
-* apart with corner, and 0.50 sets fs_hot's high error against sf_cold's low one, where 0.445
-* nulled tt and left 1.08 nA at fs_hot. The PMOS half is at the kit's minimum width.
-XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Both halves at the kit's minimum width, so the switches' widths set the balance (hold bench,
+* five corners, extracted core)
+XDN g sb g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP g s g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends si_cell

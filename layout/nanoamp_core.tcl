@@ -322,8 +322,8 @@ foreach cell {a b c} {
         [list ${up}_MC $nlvt 4.5 3 1 [list $xn $term] $nc] \
         [list ${up}_BN $nlvt 1 1 1 [list vss $nc] $xn] \
         [list at [expr {$x0 + 35.09}]] \
-        [list ${up}_SN $nlvt 0.84 0.15 1 [list $term -] $s $switch_options] \
-        [list ${up}_DN $nlvt 0.5 0.15 1 {- -} $sb]]
+        [list ${up}_SN $nlvt 0.88 0.15 1 [list $term -] $s $switch_options] \
+        [list ${up}_DN $nlvt 0.42 0.15 1 {- -} $sb]]
 
     # The PMOS switch and its dummy stand over the NMOS pair, so the two clocks' gate stubs
     # pass the hold node trunk alike.
@@ -332,7 +332,7 @@ foreach cell {a b c} {
         [list ${up}_JC $pfet 8 1 2 [list j_$cell $term j_$cell] vbpc] \
         [list ${up}_BP $pfet 0.42 20 1 [list vdd $nc] vbp_aux] \
         [list at $switch_edge] \
-        [list ${up}_SP $pfet 0.84 0.15 1 [list $term -] $sb $switch_options] \
+        [list ${up}_SP $pfet 1.26 0.15 1 [list $term -] $sb $switch_options] \
         [list ${up}_DP $pfet 0.42 0.15 1 {- -} $s]]
 
     set slot [expr {$x0 + 0.6}]
