@@ -172,8 +172,8 @@ while p < pauses
     * The four histories differ little, so every test so far brackets one shared threshold, and
     * each test aims half a nA to one side of that bracket's middle. A history's first test takes
     * the side that alternates from one history to the next, and its second test the side away
-    * from the first's decision, 1.5 to 3.5 nA from the first's net, because one history's
-    * threshold can lie a nA from the others'.
+    * from the first's decision, 2.5 to 3.5 nA from the first's net, because one history's
+    * threshold can lie a nA or more from the others' and a test can land 0.3 nA short.
     let below = -1e3
     let above = 1e3
     let j = 2
@@ -208,16 +208,16 @@ while p < pauses
       if steer_net[f] < 1e29
         if steer_decision[f] = 1
           let target = shared - 0.5
-          if target > steer_net[f] - 1.5
-            let target = steer_net[f] - 1.5
+          if target > steer_net[f] - 2.5
+            let target = steer_net[f] - 2.5
           end
           if target < steer_net[f] - 3.5
             let target = steer_net[f] - 3.5
           end
         else
           let target = shared + 0.5
-          if target < steer_net[f] + 1.5
-            let target = steer_net[f] + 1.5
+          if target < steer_net[f] + 2.5
+            let target = steer_net[f] + 2.5
           end
           if target > steer_net[f] + 3.5
             let target = steer_net[f] + 3.5
