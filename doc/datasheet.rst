@@ -104,14 +104,19 @@ the sequencer where it is. The model's logic bench checks each of these (see Res
 Results
 -------
 
-Every figure below comes from one .ci/run on a clean clone of commit f14a4ae. The core (cells A,
+The figures of the rows from the typical code error to the power-down current come from one
+.ci/run on a clean clone of commit 6faf48a, and the others from the same run at commit f14a4ae.
+The core (cells A,
 B, C and the comparator) is simulated from its Magic extraction wherever a bench holds it, with
 every other block as transistors from its schematic, and "Source" says which. Model figures come
 from the SystemVerilog model of model/nanoamp_analog.sv, which takes its held errors, thresholds and
 reference from block runs of the extracted core at the same corner and draw, and its noise from
 .noise runs of the cell's schematic, an estimate because ngspice has no periodic noise analysis.
-Margin is the distance from the worst corner to the limit. Active power leaves out the
-sequencer, and power-down current the input current.
+Margin is the distance from the worst corner to the limit. Active power includes the buf_2 on
+each control, which stands for the sequencer's output cells, and leaves out the rest of the
+sequencer. Power-down current leaves out the input current. At tt, 509 nA converts to 11111110
+with about 0.2 nA to spare, since the 253|254 transition lies near 508.7 nA (508.8 nA in the
+first frame after reset).
 
 .. list-table::
    :header-rows: 1
@@ -126,46 +131,46 @@ sequencer, and power-down current the input current.
      - ff_hot
      - sf_cold
      - fs_hot
-   * - code error for 341, 3 and 509 nA, typical (LSB)
+   * - code error for 509, 341, 3 and 509 nA, typical (LSB)
      - extracted core
      - 0
      - 0
      - 0
-     - 0 (170, 1, 254)
+     - 0 (254, 170, 1, 254)
      -
      -
      -
      -
-   * - code error for 341, 3 and 509 nA (LSB)
+   * - code error for 509, 341, 3 and 509 nA (LSB)
      - extracted core
      - 2
      - 1
      - 1
      - 0
      - 0
-     - 1 (169, 1, 253)
-     - 1 (170, 1, 253)
+     - 1 (253, 170, 1, 253)
+     - 0
      - 0
    * - held-current error, 2 to 1024 nA, 10 us (nA)
      - extracted core
      - 1
-     - 0.759
-     - 0.241
-     - 0.313
-     - 0.451
-     - 0.235
-     - 0.703
-     - 0.759
+     - 0.808
+     - 0.192
+     - 0.456
+     - 0.585
+     - 0.659
+     - 0.280
+     - 0.808
    * - doubling error, 2 to 512 nA (nA)
      - extracted core
      - 3
-     - 1.062
-     - 1.938
-     - 0.160
-     - 1.062
-     - 0.088
-     - 0.515
-     - 1.046
+     - 1.289
+     - 1.711
+     - 0.314
+     - 1.289
+     - 0.258
+     - 0.436
+     - 1.133
    * - sampling loop phase margin (deg)
      - cell schematic
      - at least 45
@@ -209,9 +214,9 @@ sequencer, and power-down current the input current.
    * - active power at 256 nA, 1.8 V (uW)
      - extracted core
      - 70
-     - 40.2
-     - 29.8
-     - 40.2
+     - 42.2
+     - 27.8
+     - 42.2
      -
      -
      -
@@ -219,9 +224,9 @@ sequencer, and power-down current the input current.
    * - power-down current, 1.8 V (nA)
      - extracted core
      - 100
-     - 5.4
-     - 94.6
-     - 5.4
+     - 5.7
+     - 94.3
+     - 5.7
      -
      -
      -
@@ -325,7 +330,7 @@ the active power above. In the model, INL stays within 0.36 LSB at tt without mi
 transfer sweep at tt. Over the eight draws the reference sinks 505.3 to 518.2 nA, an untrimmed
 gain error of -1.3% to +1.2%, which the model's SNDR runs carry.
 
-The three codes at each corner and the convert bench's other figures are in the results. convert
+The four codes at each corner and the convert bench's other figures are in the results. convert
 counts no wrong decision at any corner. The core takes 16,504 um² and passes DRC and LVS.
 
 Curves

@@ -687,6 +687,84 @@ Clamp on the bus in the doubling bench's output phase
    pair of route switches, as the converter does. The bench then reads 0.135 nA at tt and
    0.238 nA at ss_cold.
 
+Every transfer low at tt
+   With each control driven by a buf_2 on vdd, as the sequencer's output cells drive them, 509 nA
+   converted to 253 in the first frame after reset and again in the last (convert, tt, extracted
+   core: 253, 170, 1, 253). A scratch copy of the converter with zero-volt meters on each cell
+   terminal, the pin and the reference, fed a steady 509 nA and read at the end of every phase,
+   showed where the current went. The pin sat at 693 mV against the 723 mV of its return, so A
+   and B each sampled 508.68 nA. Each then gave out 0.35 to 0.42 nA less than it had sampled in
+   every bit (0.52 nA for A in the first frame's P3, while the bias settled), and the reference
+   sank 512.08 nA. C's residue after bit 5 was 255.7 to 256.5 nA in the later frames and 249.6 nA
+   in the first, against 320 nA, so the input saw 1.0 to 1.1 nA less than it was given.
+
+   The sampling switch's charge was the main part. The NMOS dummy had gone from 0.445 to 0.50 um
+   to balance fs_hot against sf_cold on the hold bench, and that left every memory holding about
+   0.3 nA more current than it sampled at tt. Narrowing the dummy alone gave back tt but not
+   fs_hot. The PMOS switch's charge moves fs_hot more than the cold corners, so a wider PMOS
+   switch with a narrower NMOS dummy pulls the corners together. Scratch copies of the hold deck
+   with the sizes edited in the extracted netlist gave these held errors (tt signed, at the low and
+   high edge of the window, the others the worst point):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - NMOS switch, NMOS dummy, PMOS switch (um)
+        - tt
+        - fs_hot
+        - sf_cold
+        - ff_hot
+      * - 0.84, 0.50, 0.84
+        - -0.13, -0.31
+        - 0.759
+        - 0.703
+        - 0.235
+      * - 0.84, 0.47, 0.84
+        - +0.11, -0.06
+        - 0.944
+        - 0.450
+        - 0.567
+      * - 0.84, 0.45, 1.0
+        - +0.13, -0.03
+        - 0.852
+        - 0.425
+        -
+      * - 0.84, 0.43, 1.26
+        - +0.06, -0.12
+        - 0.643
+        - 0.499
+        -
+      * - 0.84, 0.42, 1.26
+        - +0.14, -0.04
+        - 0.704
+        - 0.410
+        - 0.442
+      * - 0.88, 0.42, 1.26 (redrawn)
+        - +0.31, +0.13
+        - 0.808
+        - 0.280
+        - 0.659
+
+   The last row is the hold bench on the redrawn core (signoff sim), which also reads 0.585 nA at
+   ss_cold. The doubling bench reads 0.314, 1.289, 0.258, 0.436 and 1.133 nA at tt, ss_cold,
+   ff_hot, sf_cold and fs_hot.
+
+   The gain was smaller than the hold bench suggests, because a charge that leaves every memory
+   holding more current helps A and B, which source, and hurts C, which sinks. With a pure offset
+   the two cancel in every bit after the first, and the input sees about the pin's loss, twice A's
+   and B's error, C's error and the reference's. In the same probe on the redrawn core A and B
+   gave out within 0.11 nA of what they sampled (+0.05 nA on average), but C gave 0.37 nA less
+   than it sampled each time it drove bus_x, where it had given 0.19 nA less with the 0.84 um
+   NMOS switch. C's residue after bit 6 was 42.9 nA in the later frames and 30.6 nA in the first
+   against 128 nA, which puts the 253|254 transition near 508.7 nA, and 508.8 nA in the first
+   frame, against the 508.5 nA aimed at. convert gives 254 for both readings of 509 nA.
+
+   What stays is the pin's loss (0.32 nA, the pin follows the memory's gate, about 30 mV lower at
+   509 nA than at 256 nA), C's loss on bus_x, the reference's 0.07 nA and, in the first frame,
+   the settling bias (about 0.1 nA). A wider NMOS switch would trade A's gain against C's loss at
+   about 0.12 nA of input a step while fs_hot rises toward 1 nA, so the next lever is C's loss
+   itself, which the hold bench does not show. It was not traced further.
+
 Routing switches
 ----------------
 
@@ -1040,6 +1118,17 @@ Thresholds read from decisions
    one offset for both presets and no pin loss. The tests after a preset of 1 then landed 1.3 to
    1.8 nA low, the test after a 1024 nA pin 1.5 to 3 nA low, and history 01 was bracketed at
    none of tt, ss_cold and ff_hot.
+
+Second test short of history 00's threshold at tt
+   After the sampling switches were resized (Every transfer low at tt), the .ci/run at commit
+   6faf48a read no threshold for history 00 in the model bench's tt run without mismatch. Its
+   first test decided 0 at -0.93 nA, and its second, aimed 1.5 nA higher at +0.57 nA, landed at
+   +0.28 nA and decided 0 as well, while history 01 decided 1 at +0.97 nA. The model then did not
+   run, so convert's post printed no model_diff_lsb at tt and model_agreement failed. In the same
+   run 16 of the 40 mismatch draws read no threshold (two at tt, six at ff_hot), nearly all on
+   history 00, and one fs_hot draw failed the bench's hard-cycle decision check. A
+   history's second test now lands 2.5 to 3.5 nA from its first, which still keeps the two within
+   the 4 nA that the reading allows.
 
 Real-number model
 -----------------

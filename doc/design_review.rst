@@ -400,3 +400,19 @@ sndr row, stay with that row on the pending list.
        inputs beside the transistors at each corner. C's table gains reads near 0, 384 and
        512 nA.
      - convert (model_agreement); make transfer-model (results)
+
+Codes at the top of the range
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - With buffered controls, 509 nA converted to 253 at tt.
+     - high
+     - Sampling switches resized (NMOS 0.88, PMOS 1.26, dummy 0.42 um). The 253|254 transition
+       stays near 508.7 nA (pending).
+     - convert, four frames

@@ -5,6 +5,70 @@ These are the figures of the runs that are too long or too many for CI, and the 
 behind the README's table. Every figure here comes from the schematic unless its table says
 otherwise, and each table names the command and the commit whose tree made it.
 
+Whole converter with buffered controls
+--------------------------------------
+
+Each of the 23 controls reaches the macro through a sky130_fd_sc_hd__buf_2 on vdd, and convert
+reads 509 nA in the first frame after reset and again in the last. Figures from the .ci/run on a
+clean clone of commit 6faf48a (extracted core, every other block as transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - codes for 509, 341, 3 and 509 nA
+     - 254, 170, 1, 254
+     - 254, 170, 1, 254
+     - 253, 170, 1, 253
+     - 254, 170, 1, 254
+     - 254, 170, 1, 254
+   * - wrong_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cmp_unknown_edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - input_error_na
+     - 0.526
+     - 0.730
+     - 0.534
+     - 1.414
+     - 1.062
+   * - held_error_na (hold)
+     - 0.456
+     - 0.585
+     - 0.659
+     - 0.280
+     - 0.808
+   * - doubling_error_na (doubling)
+     - 0.314
+     - 1.289
+     - 0.258
+     - 0.436
+     - 1.133
+
+Before the switches were resized, the same convert deck gave 253, 170, 1 and 253 at tt
+(``signoff sim`` at commit f46e9f9, input_error_na 0.844 nA). A scratch probe of the converter at
+a steady 509 nA, tt, with zero-volt meters on each terminal puts the 253|254 transition near
+508.7 nA in later frames and 508.8 nA in the first frame after reset on the redrawn core, against
+about 509.0 and 509.1 nA before (design notes, Every transfer low at tt). That is 0.7 nA above
+508 nA, against the 0.5 nA aimed at, so 509 nA converts to 11111110 with about 0.2 nA to spare.
+
+In the same run the model bench's tt run without mismatch read no threshold for history 00, so
+convert's post printed no model_diff_lsb at tt and the run ended SIGNOFF FAIL on model_agreement
+(design notes, Second test short of history 00's threshold at tt).
+
 Whole converter at the five corners
 -----------------------------------
 

@@ -45,26 +45,29 @@ its schematic, which is why signoff/nanoamp.toml reports those rows as met on th
 loop bench breaks the cell open and runs its schematic. The model rows come from the
 SystemVerilog real-number model (`model/nanoamp_analog.sv`) around the sequencer's RTL, with its
 held errors, thresholds and reference from block runs of the extracted core at the same corner and
-draw, and its noise from .noise, an estimate. The figures are from one whole run of `.ci/run` on
-a clean clone of commit f14a4ae (both sign-off configurations), and `doc/datasheet.rst` gives
-the same table with the pins, timing and curves. Margin is the distance from the worst corner to
-the limit. Rows that miss stand in `signoff/pending` with their reasons. Active power leaves out
-the sequencer, which runs as RTL in d_cosim (2.44 uW at tt from the flow's report), and
-power-down current leaves out the input current.
+draw, and its noise from .noise, an estimate. The rows from codes_typical to power_down_current
+are from one whole run of `.ci/run` on a clean clone of commit 6faf48a (both sign-off
+configurations), and the other rows from the same run at commit f14a4ae, and `doc/datasheet.rst`
+gives the same table with the pins, timing and curves. Margin is the distance from the worst
+corner to the limit. Rows that miss stand in `signoff/pending` with their reasons. Each of the
+23 controls reaches the macro through a buf_2 on vdd, as from the sequencer's output cells, and
+active power includes those buffers but leaves out the rest of the sequencer, which runs as RTL
+in d_cosim (2.44 uW at tt from the flow's report). Power-down current leaves out the input
+current.
 
 | Row | Source | Limit | Worst | Margin | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| codes_typical (LSB, 341, 3, 509 nA) | extracted core | 0 | 0 (tt) | 0 | 0 (170, 1, 254) | | | | |
-| codes_corners (LSB) | extracted core | 2 | 1 (ff_hot, sf_cold) | 1 | 0 | 0 | 1 (169, 1, 253) | 1 (170, 1, 253) | 0 |
-| held_error (nA) | extracted core | 1 | 0.759 (fs_hot) | 0.241 | 0.313 | 0.451 | 0.235 | 0.703 | 0.759 |
-| doubling_error (nA) | extracted core | 3 | 1.062 (ss_cold) | 1.938 | 0.160 | 1.062 | 0.088 | 0.515 | 1.046 |
-| core_doubling (nA, own configuration) | extracted core | 3 | 1.062 (ss_cold) | 1.938 | 0.160 | 1.062 | 0.088 | 0.515 | 1.046 |
+| codes_typical (LSB, 509, 341, 3, 509 nA) | extracted core | 0 | 0 (tt) | 0 | 0 (254, 170, 1, 254) | | | | |
+| codes_corners (LSB) | extracted core | 2 | 1 (ff_hot) | 1 | 0 | 0 | 1 (253, 170, 1, 253) | 0 | 0 |
+| held_error (nA) | extracted core | 1 | 0.808 (fs_hot) | 0.192 | 0.456 | 0.585 | 0.659 | 0.280 | 0.808 |
+| doubling_error (nA) | extracted core | 3 | 1.289 (ss_cold) | 1.711 | 0.314 | 1.289 | 0.258 | 0.436 | 1.133 |
+| core_doubling (nA, own configuration) | extracted core | 3 | 1.289 (ss_cold) | 1.711 | 0.314 | 1.289 | 0.258 | 0.436 | 1.133 |
 | cell_loop phase margin (deg) | cell schematic | at least 45 | 68.1 (ss_cold) | 23.1 | 91.4 | 68.1 | 91.5 | 91.1 | 90.5 |
 | bias_startup (us) | schematic | 50 | 31.3 (ss_cold) | 18.7 | 10.7 | 31.3 | 9.1 | 20.6 | 13.3 |
 | wake_from_power_down (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
 | wake_from_supply_ramp (us) | extracted core | 200 | 156.3 | 43.7 | 156.3 | 156.3 | 156.3 | 156.3 | 156.3 |
-| active_power at 256 nA (uW) | extracted core | 70 | 40.2 (tt) | 29.8 | 40.2 | | | | |
-| power_down_current (nA) | extracted core | 100 | 5.4 (tt) | 94.6 | 5.4 | | | | |
+| active_power at 256 nA (uW) | extracted core | 70 | 42.2 (tt) | 27.8 | 42.2 | | | | |
+| power_down_current (nA) | extracted core | 100 | 5.7 (tt) | 94.3 | 5.7 | | | | |
 | model_agreement (LSB) | model | 1 | 0 where run | open | 0 | not run | 0 | not run | 0 |
 | sndr, worst of 8 draws (dB) | model | at least 44 | 42.85 (sf_cold) | -1.15, open | 43.20 | not run | 43.08 | 42.85 (5 draws) | 43.44 |
 | dnl_typical (LSB, stretch) | model | 0.5 | 0.34 (tt) | 0.16 | 0.34 | | | | |
@@ -87,7 +90,15 @@ With the comparator's biased first stage and the thresholds read from decisions 
 at every corner with no wrong decision, and the model gives the transistors' codes at all five
 corners (model_diff_lsb = 0 at each). On transfer_4's five near-decision inputs the model misses
 the transistors by 1 LSB at one input at ff_hot and nowhere else (`make transfer-model`). The
-rest of this paragraph and the table describe the run at commit f14a4ae.
+paragraph after the next describes the run at commit f14a4ae.
+
+At tt, 509 nA converts to 11111110 in both frames, but with only about 0.2 nA to spare. A probe
+of the converter with meters on each terminal puts the 253|254 transition near 508.7 nA, and
+508.8 nA in the first frame after reset, against the aim of 508.5 nA (pending, with the pin's
+0.32 nA loss and C's 0.37 nA loss on bus_x as the main terms). In the .ci/run at commit 6faf48a
+the model bench read no threshold for history 00 in its tt run without mismatch (both tests
+below it), so model_agreement got no value at tt and that run failed. The second test of a
+history now lands 2.5 to 3.5 nA from the first. A whole .ci/run of that change was not made.
 
 The model gives the transistors' codes at tt, ff_hot and fs_hot, the 1 LSB misses at ff_hot
 included, and all 20 codes of the transfer sweep at tt. Its SNDR lies between 42.85 and
@@ -113,25 +124,25 @@ the test command ends in `signoff run`, and only a run whose last line reads SIG
 signed off. A run that ends SIGNOFF OPEN still has rows on `signoff/pending`. `make plots` also
 needs Python's matplotlib.
 
-Convert the three test currents at typical and print the codes:
+Convert 509, 341, 3 and 509 nA at typical and print the codes:
 
 ```
 make convert
 ```
 
 This runs the convert bench at tt on the extracted core and prints each input current with its
-code in binary and decimal and the ideal code floor(I / 2 nA). On a clean clone of commit ae81a11
-with an empty HOME (`env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT make convert`) it took
-5 min 14 s, builds and the model comparison included, and printed:
+code in binary and decimal and the ideal code floor(I / 2 nA). 509 nA is read first after reset,
+while the bias still settles, and again in the last frame. In the .ci/run on a clean clone of
+commit 6faf48a the bench printed:
 
 ```
-converting 341, 3 and 509 nA at tt, which takes several minutes (log in build/signoff/convert.log)
+input 509 nA code 11111110 (254) ideal 254
 input 341 nA code 10101010 (170) ideal 170
 input 3 nA code 00000001 (1) ideal 1
 input 509 nA code 11111110 (254) ideal 254
 ```
 
-The target ends with status 0 once all three codes have come out, whatever they read, and fails
+The target ends with status 0 once all four codes have come out, whatever they read, and fails
 when any is missing. The codes are judged by the sign-off. convert's post script then runs the
 model bench's block decks and the model on the same inputs for model_agreement, and the report
 of `signoff sim` is kept in `build/signoff/convert.log`.
