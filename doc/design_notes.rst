@@ -1128,7 +1128,10 @@ Second test short of history 00's threshold at tt
    run 16 of the 40 mismatch draws read no threshold (two at tt, six at ff_hot), nearly all on
    history 00, and one fs_hot draw failed the bench's hard-cycle decision check. A
    history's second test now lands 2.5 to 3.5 nA from its first, which still keeps the two within
-   the 4 nA that the reading allows.
+   the 4 nA that the reading allows. With that, the runs without mismatch bracket every history at
+   the five corners, and so do all eight draws at tt and at ff_hot (signoff sim model at commit
+   f249e74, threshold_worst_na 0.78 to 1.61 nA at tt and 0.68 to 1.89 nA at ff_hot, sndr_db 42.96
+   to 43.53 dB). The other corners' draws were not run.
 
 Real-number model
 -----------------
